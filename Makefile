@@ -1,0 +1,55 @@
+# Baseband filter build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+SAR_VVP := build/sar/lpf_sar.vvp
+
+.PHONY: all setup sar sar-bench demo test unit signoff gmid clean
+
+all: sar
+
+# Install the Python packages that the benches and tests import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# Compile the calibration logic for co-simulation
+sar: $(SAR_VVP)
+
+$(SAR_VVP): rtl/lpf_sar.sv rtl/lpf_sar_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
+# Self-checking logic testbench with its reset test
+sar-bench: build/sar/lpf_sar_tb.vvp
+	vvp -n $<
+
+build/sar/lpf_sar_tb.vvp: rtl/lpf_sar.sv tests/sar/lpf_sar_tb.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
+# Run the whole filter at typical: calibration, then two tones
+demo: setup sar
+	$(SIGNOFF) sim signoff/lpf.toml main --corner tt
+
+# Unit tests of the measurement code
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+# Everything CI runs
+test: unit sar signoff
+
+signoff: sar
+	@status=0; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# gm/Id tables of the kit devices used for hand sizing
+gmid:
+	$(PYTHON) scripts/gmid_table.py
+
+clean:
+	rm -rf build

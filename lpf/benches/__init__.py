@@ -1,0 +1,1 @@
+"""Command benches and post-processing of the deck benches"""
