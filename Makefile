@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SAR_VVP := build/sar/lpf_sar.vvp
 
-.PHONY: all setup sar sar-bench demo test unit signoff gmid clean
+.PHONY: all setup sar sar-bench demo test unit signoff gmid attenuator clean
 
 all: sar
 
@@ -50,6 +50,10 @@ signoff: sar
 # gm/Id tables of the kit devices used for hand sizing
 gmid:
 	$(PYTHON) scripts/gmid_table.py
+
+# Regenerate the attenuator netlist from its script
+attenuator:
+	$(PYTHON) scripts/gen_attenuator.py --unit 34.28 --leg 34.14 --wn 16 --wp 32
 
 clean:
 	rm -rf build

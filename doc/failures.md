@@ -37,3 +37,36 @@ ngspice does not expand `$ROOT` in an included file, so the co-simulated logic p
 
 ## The replica settled 15 codes high
 With the replica's resistors sized from the element values (omega0 tau = 4.08), calibration at tt settled at code 74 (652 kHz) against 59 for 600 kHz: the replica crossed half the step at 775 ns instead of 750 ns at code 59, and the comparator's first stage trails by a few ns. The replica's two resistors were shortened by alpha(59)/alpha(74), after which the calibration path alone settles at code 54 at tt.
+
+## OTA output common mode stuck at 1.66 V
+In the first OTA cut the recycling halves of the input pair sat at a low Vsd, and their channel-length modulation shifted the split between the folding and recycling halves, so the CMFB correction sinks ran out of range. The split was rebalanced and the CMFB range widened.
+
+## OTA output sources in triode
+The PMOS cascode bias sat too high and left the output sources 0.13 V. Lengthening the series device of the bias branch fixed it.
+
+## Integrator loop crossed at 410 MHz with 44 degrees
+With the capacitor as feedback, the OTA input capacitance loads the loop and the outputs had no capacitance of their own. 0.65 pF of MIM on each output brought the crossover to 220 to 250 MHz and the margin above 60 degrees.
+
+## CMFB margin of 29 degrees at ss_cold with a 40 kOhm load
+Above 1/(2 pi R C) the common-mode load is resistive, which pushed the crossover to about 20 MHz, and the follower's shunt loop adds lag. The CMFB pair was given a lower gm/Id and its mirror moved to L = 2 um.
+
+## A copied deck gave another operating point
+A run.sp copied out of signoff and run without `set ngbehavior=hsa` put the CMFB 160 mV away. Debug copies need that line in .spiceinit.
+
+## Comparator offset of 5 to 7 mV sigma in the first cut
+Small lvt pairs, narrow loads, short tails and low preamplifier gain were the cause. The pairs are now W L = 160 um2 with L = 4 tails, wider loads, a second gain stage and a larger latch pair, which gives 1.9 mV sigma over 10 samples.
+
+## Wrong comparator decision after a 20 mV overdrive
+The first stage recovered too slowly because of the large second-stage gate and the parasitic capacitance of narrow resistors. The second-stage pair was made smaller and the loads 1.41 um wide.
+
+## The comparator's decision alternated near threshold
+This came from a 0.5 ns maximum timestep in the bench, not from the circuit. The offset bench runs at 0.1 ns.
+
+## The comparator's operating point showed 50 uA of false current
+The SR latch sits metastable in a DC operating point. The comparator current is taken from a transient.
+
+## ready rose early, twice
+First the bias's ready comparator tapped the wrong divider node, then it shared the capacitively filtered divider with vcmref and rose with it. It now has a divider of its own with no capacitor.
+
+## Calibration settled at code 64 at ss_cold
+At ss_cold both searches ended at 64, giving 489 kHz from the whole filter. The replica's reset switches were standard-Vt devices, which at -40 C stayed off with the integrator outputs at 0.9 V and its inputs at 0.3 V, so 80 mV stayed on the integrator from one trial to the next and every trial after the first passed early. The switches are now wide lvt devices. The 0.4 V step also drove the low input follower of the replica into its sink's triode region (0.15 V at its output), so the step is now 0.2 V. Calibration then settled at code 96 at ss_cold (594 kHz).
