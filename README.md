@@ -14,7 +14,7 @@ The technique follows "Design of Low-Power Low-Area Tunable Active RC Filters" (
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and from one run of `signoff run signoff/lpf.toml` on the commit that carries this README. The calibrated benches first run the calibration path and then measure lpf_core at the code that it found. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
+Every figure below comes from the schematic (no layout is drawn yet) and from one run of `signoff run signoff/lpf.toml` on these netlists (2026-12-24, 37 minutes on 8 cores). The calibrated benches first run the calibration path and then measure lpf_core at the code that it found. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
