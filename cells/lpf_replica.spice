@@ -53,6 +53,8 @@ Xinput vdd vss gatep gaten sourcep sourcen drivep driven sourcedgnd
 + code0 code1 code2 code3 code4 code5 code6 lvbn lvbp lpf_buffer
 
 * input resistors and a dummy to load the attenuator as the filter does
+* Lengths from scripts/size_filter.py: omega0 tau of 4.08 for a half-step balance after 12
+* cycles, times the measured trim of 0.954; the dummy makes the load 7.8 kOhm, as in biquad A.
 XRinp drivep an vss sky130_fd_pr__res_high_po w=1 l=124.07
 XRinn driven ap vss sky130_fd_pr__res_high_po w=1 l=124.07
 XRdip drivep sourcedgnd vss sky130_fd_pr__res_high_po w=1 l=11.26

@@ -5,7 +5,7 @@ This table keeps the faults found in the plan of the filter, before and during t
 transistor cut, with the case that fails, its severity, the fix and the test or run that
 covers it. Figures name the run that made them; every figure here comes from the schematic.
 Runs named ``signoff sim BENCH`` were made with ``signoff sim signoff/lpf.toml BENCH`` at the
-corner given. A run marked *not yet* has not been made, and the finding stays open.
+corner given. A run marked *not yet* has not been made, and the finding stays open. Figures credited to a block bench come from testbenches run while the block was designed; they are not part of the project or of CI.
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +49,7 @@ corner given. A run marked *not yet* has not been made, and the finding stays op
      - misses fc and main
      - Each attenuator's resistors are sized as a group, T_k (1 - Ro/T_par), by
        scripts/size_filter.py with Ro = 4.1 kOhm.
-     - ``tune`` at a fixed code 59 at tt gives 598.7 kHz and 9.98 dB against 600 kHz and
+     - ``python3 -m lpf.benches.calibrated tune --code 59`` run through signoff at tt, outside CI, gives 598.7 kHz and 9.98 dB against 600 kHz and
        10 dB. The fit of omega0 and Q of each biquad is *not yet* printed.
    * - 5
      - A psrr bench at a fixed code puts the corner at 487 or 766 kHz at the extremes, so the

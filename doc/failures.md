@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the filter was designed, with its cause and the fix that was kept.
+Each entry is a failure met while the filter was designed, with its cause and the fix that was kept. Every figure here comes from the schematic. Figures of the whole filter come from the project's benches (`signoff sim signoff/lpf.toml BENCH`). Figures of a single block (the buffer, the OTA, the bias and the comparator) come from block testbenches that were run while those cells were designed and are not part of the project, so they cannot be rerun from it.
 
 ## Buffer shunt loop had 22 to 30 degrees of phase margin
 A 50 fF capacitor from the follower drain to its output left the output pole too close to the shunt-loop crossover. A 0.8 pF MIM capacitor from the drain to vdd now makes the drain the dominant pole, which gives 68 to 72 degrees at the three corners.
