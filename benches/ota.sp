@@ -2,11 +2,11 @@ Integrator amplifier open loop, loaded by its capacitor and buffer
 .param load=8p
 
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vdd vbn vbp vcmref vcmsense ready lpf_bias
+Xbias vdd 0 vdd vdd vdd vdd vdd 0 vbn vbp vbota vcmref vcmsense ready lpf_bias
 
 * dc loop through the damping path only, so the inputs sit where the filter puts them
 Xdut vdd 0 ap an bp bn fp fn attp attn dgnd dgnd vcmsense
-+ vdd vdd 0 vdd vdd vdd 0 vbn vbp lpf_integrator
++ vdd vdd 0 vdd vdd vdd 0 vbn vbp vbota lpf_integrator
 Rfp attp fbp 20k
 Rfn attn fbn 20k
 Lfp fbp an 1g

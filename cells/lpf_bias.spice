@@ -1,5 +1,5 @@
 * Filter bias and references
-.subckt lpf_bias vdd vss en vbn vbp vcmref vcmsense ready
+.subckt lpf_bias vdd vss en code2 code3 code4 code5 code6 vbn vbp vbota vcmref vcmsense ready
 
 * enable inverter, minimum logic
 XMenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -101,7 +101,13 @@ XMg1n ready biasbad vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.1
 XMg2n ready cmpbad vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMg3n ready enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* OTA reference, fixed at the vbp level until the code-scaled copies are in
+XMota_n vbota vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMota_p vbota vbota vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMota_off vbota en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * wire loads
+Cw_vbota vbota vss 30f
 Cw_vbp vbp vss 30f
 Cw_vbn vbn vss 30f
 Cw_ncore ncore vss 10f

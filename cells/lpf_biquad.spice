@@ -1,15 +1,15 @@
 * Tow-Thomas biquad
 .subckt lpf_biquad vdd vss inp inn outp outn attp attn vcmsense
-+ code0 code1 code2 code3 code4 code5 code6 vbn vbp
++ code0 code1 code2 code3 code4 code5 code6 vbn vbp vbota
 + rin=10 r1=10 r2=10 r3=10 cap=31.4
 
 * first integrator, lossy through r1
 Xfirst vdd vss ap an bp bn firstp firstn fattp fattn fdgnd fdgnd vcmsense
-+ code0 code1 code2 code3 code4 code5 code6 vbn vbp lpf_integrator
++ code0 code1 code2 code3 code4 code5 code6 vbn vbp vbota lpf_integrator
 
 * second integrator
 Xsecond vdd vss cp cn dp dn outp outn attp attn sdgnd sdgnd vcmsense
-+ code0 code1 code2 code3 code4 code5 code6 vbn vbp lpf_integrator
++ code0 code1 code2 code3 code4 code5 code6 vbn vbp vbota lpf_integrator
 
 * input resistors from the driving attenuator
 XRinp inp an vss sky130_fd_pr__res_high_po w=1 l={rin}

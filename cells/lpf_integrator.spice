@@ -1,7 +1,7 @@
 * Integrator core
 .subckt lpf_integrator vdd vss inp inn outp outn followp follown attp attn dgnd cmsense
-+ vcmsense code0 code1 code2 code3 code4 code5 code6 vbn vbp
-Xota vdd vss inp inn outp outn cmsense vcmsense vbn vbp lpf_ota
++ vcmsense code0 code1 code2 code3 code4 code5 code6 vbn vbp vbota
+Xota vdd vss inp inn outp outn cmsense vcmsense vbn vbota lpf_ota
 Xbuffer vdd vss outp outn followp follown attp attn dgnd
 + code0 code1 code2 code3 code4 code5 code6 vbn vbp lpf_buffer
 

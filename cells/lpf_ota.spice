@@ -1,8 +1,8 @@
 * Recycling folded-cascode OTA
-.subckt lpf_ota vdd vss inp inn outp outn cmsense vcmsense vbn vbp
+.subckt lpf_ota vdd vss inp inn outp outn cmsense vcmsense vbn vbota
 
-* tail, 19x the vbp reference for 190 uA
-Xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=152 l=1 nf=19 ad=23.2 as=23.2 pd=165.8 ps=165.8
+* tail, 19x the vbota reference for 190 uA
+Xtail tail vbota vdd vdd sky130_fd_pr__pfet_01v8 w=152 l=1 nf=19 ad=23.2 as=23.2 pd=165.8 ps=165.8
 
 * input pair, each side split 0.7 : 0.3 into a folding half and a recycling half
 * lvt at L 0.5 and 0.34 uA/um, gm/Id near 15, which is close to the most the pfet gives
@@ -25,16 +25,16 @@ Xmirno fn dn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=6 ad=1.74 as=2.32
 Xcasnp outp vcn fp vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 Xcasnn outn vcn fn vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
-* output sources, 2.5x the vbp reference
-Xsrcp srcp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-Xsrcn srcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* output sources, 2.5x the vbota reference
+Xsrcp srcp vbota vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+Xsrcn srcn vbota vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * pmos cascodes, 1.2 uA/um
 Xcaspp outp vcp srcp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 Xcaspn outn vcp srcn vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * nmos cascode bias, 3 uA, puts the folds near 0.35 V
-Xvcnsrc vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xvcnsrc vcn vbota vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xvcndio vcn vcn vcnlow vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xvcnbot vcnlow vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -44,9 +44,9 @@ Xvcpdio vcp vcp vcphigh vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd
 Xvcptop vcphigh vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * common-mode sense amplifier, lvt pmos input for the 0.3 to 0.65 V follower level
-* 6 uA tail, 0.6x the vbp reference, inputs near gm/Id 13 so that the common-mode
+* 6 uA tail, 0.6x the vbota reference, inputs near gm/Id 13 so that the common-mode
 * loop crosses over below 15 MHz with 40 kOhm input resistors
-Xcmtail cmtail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+Xcmtail cmtail vbota vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 Xcmsns cmsns cmsense cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xcmref cmref vcmsense cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xcmsnsdio cmsns cmsns vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,6 +1,6 @@
 * Calibration replica
 .subckt lpf_replica vdd vss enable reset step negative strobe decision vcmsense
-+ code0 code1 code2 code3 code4 code5 code6 vbn vbp
++ code0 code1 code2 code3 code4 code5 code6 vbn vbp vbota
 
 * control decode
 Xinv_enable enable vss vss vdd vdd enableb sky130_fd_sc_hd__inv_1
@@ -22,6 +22,9 @@ XMbp_n vbp enable lvbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 XMbp_p vbp enableb lvbp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * sources off
 XMbp_off lvbp enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbo_n vbota enable lvbota vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbo_p vbota enableb lvbota vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbo_off lvbota enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * step levels at 9/18, 10/18 and 11/18 of vdd, 10 uA while enabled
 * A 0.2 V differential step keeps the low input follower out of its sink's triode region
@@ -62,7 +65,7 @@ XRdin driven sourcedgnd vss sky130_fd_pr__res_high_po w=1 l=11.26
 
 * lossy integrator
 Xintegrator vdd vss ap an bp bn outp outn attp attn dgnd dgnd vcmsense
-+ code0 code1 code2 code3 code4 code5 code6 lvbn lvbp lpf_integrator
++ code0 code1 code2 code3 code4 code5 code6 lvbn lvbp lvbota lpf_integrator
 XRfp attp an vss sky130_fd_pr__res_high_po w=1 l=124.07
 XRfn attn ap vss sky130_fd_pr__res_high_po w=1 l=124.07
 XRdfp attp dgnd vss sky130_fd_pr__res_high_po w=1 l=11.26

@@ -38,13 +38,14 @@ Aclock clock_control clock_event reference_clock
 Aclock_driver [clock_event] [clk_source] clock_driver
 .model clock_driver dac_bridge out_low=0 out_high={{vdd}} t_rise=1n t_fall=1n
 Rclk clk_source clk 50
-Xbias vdd 0 en vbn vbp vcmref vcmsense ready lpf_bias
+Xbias vdd 0 en code2 code3 code4 code5 code6 vbn vbp vbota vcmref vcmsense ready lpf_bias
 Xreplica vdd 0 replica_enable replica_reset step negative strobe decision vcmsense
-+ code0 code1 code2 code3 code4 code5 code6 vbn vbp lpf_replica
++ code0 code1 code2 code3 code4 code5 code6 vbn vbp vbota lpf_replica
 Xlogic vdd 0 clk en ready decision code0 code1 code2 code3 code4 code5 code6
 + cal_done replica_enable replica_reset step negative strobe lpf_logic
 Cfilter_vbn vbn 0 3p
 Cfilter_vbp vbp vdd 3p
+Cfilter_vbota vbota vdd 3p
 Cfilter_code0 code0 0 100f
 Cfilter_code1 code1 0 100f
 Cfilter_code2 code2 0 100f

@@ -78,7 +78,7 @@ class Deck:
 
     def integrator(self, name, code):
         """lpf_integrator rebuilt from its parts, with its four loops broken"""
-        self.add("Xota_%s vdd 0 %s_apg %s_ang %s_bp %s_bn %s_cmg vcmsense vbn vbp lpf_ota" % ((name,) * 6))
+        self.add("Xota_%s vdd 0 %s_apg %s_ang %s_bp %s_bn %s_cmg vcmsense vbn vbota lpf_ota" % ((name,) * 6))
         self.add("Cw_%s_bp %s_bp 0 20f" % (name, name))
         self.add("Cw_%s_bn %s_bn 0 20f" % (name, name))
         # differential break at the amplifier inputs, capacitors kept on the source side
@@ -168,7 +168,7 @@ def netlist(settings, code):
     deck.add(".include %s" % settings["header"])
     deck.add(".include %s" % settings["netlist"])
     deck.add("Vdd vdd 0 {vdd}")
-    deck.add("Xbias vdd 0 vdd vbn vbp vcmref vcmsense ready lpf_bias")
+    deck.add("Xbias vdd 0 vdd vdd vdd vdd vdd 0 vbn vbp vbota vcmref vcmsense ready lpf_bias")
     deck.add("Vcm cm 0 1.0")
     deck.add("Rsp cm inp 1k")
     deck.add("Rsn cm inn 1k")
