@@ -4,8 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 SAR_VVP := build/sar/lpf_sar.vvp
+KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all setup sar sar-bench demo test unit signoff gmid attenuator clean
+.PHONY: all setup sar sar-bench demo test unit signoff crossings logic-power gmid attenuator clean
 
 all: sar
 
@@ -17,8 +18,10 @@ setup:
 sar: $(SAR_VVP)
 
 $(SAR_VVP): rtl/lpf_sar.sv rtl/lpf_sar_cosim.sv
+	@test -f $(KIT_VERILOG)/sky130_fd_sc_hd.v || { echo "no kit Verilog models under $(KIT_VERILOG)"; exit 1; }
 	mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -o $@ $^
+	iverilog -g2012 -Wall -DFUNCTIONAL -DUNIT_DELAY= -s lpf_sar_cosim -o $@ $^ \
+	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
 # Self-checking logic testbench with its reset test
 sar-bench: build/sar/lpf_sar_tb.vvp
@@ -46,6 +49,14 @@ signoff: sar
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# Run each block's shortest bench once at the crossing corners, outside CI
+crossings: setup sar
+	$(PYTHON) scripts/crossings.py
+
+# Estimate the calibration logic's power from the kit's typical liberty
+logic-power:
+	$(PYTHON) scripts/logic_power.py
 
 # gm/Id tables of the kit devices used for hand sizing
 gmid:

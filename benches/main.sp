@@ -1,6 +1,7 @@
 Whole filter: start-up calibration, then two tones
 .include cells/lpf_replica.spice
-.include cells/lpf_biquad.spice
+.include cells/lpf_biquad_a.spice
+.include cells/lpf_biquad_b.spice
 .include cells/lpf_core.spice
 .include cells/lpf_logic.spice
 .include cells/lpf_top.spice
@@ -34,11 +35,16 @@ Cloadp outp 0 1p
 Cloadn outn 0 1p
 
 .control
-save v(outp) v(outn) v(sourcep) v(sourcen) v(cal_done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(Vdd)
+save v(outp) v(outn) v(sourcep) v(sourcen) v(cal_done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(Vdd) i(v.xdut.xcore.vsupply_bias) i(v.xdut.xcore.vsupply_input) i(v.xdut.xcore.vsupply_biquad_a) i(v.xdut.xcore.vsupply_biquad_b) i(v.xdut.xcore.vsupply_replica)
 tran 20n 79.97u
 set wr_singlescale
 set wr_vecnames
 let supply = -i(Vdd)
-wrdata main.txt v(outp) v(outn) v(sourcep) v(sourcen) v(cal_done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) supply
+let supply_bias = i(v.xdut.xcore.vsupply_bias)
+let supply_input = i(v.xdut.xcore.vsupply_input)
+let supply_biquad_a = i(v.xdut.xcore.vsupply_biquad_a)
+let supply_biquad_b = i(v.xdut.xcore.vsupply_biquad_b)
+let supply_replica = i(v.xdut.xcore.vsupply_replica)
+wrdata main.txt v(outp) v(outn) v(sourcep) v(sourcen) v(cal_done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) supply supply_bias supply_input supply_biquad_a supply_biquad_b supply_replica
 .endc
 .end

@@ -1,6 +1,7 @@
 Start-up from a dead supply, then an enable toggle at full supply
 .include cells/lpf_replica.spice
-.include cells/lpf_biquad.spice
+.include cells/lpf_biquad_a.spice
+.include cells/lpf_biquad_b.spice
 .include cells/lpf_core.spice
 .include cells/lpf_logic.spice
 .include cells/lpf_top.spice

@@ -53,8 +53,11 @@ XRd7 div6 div7 vss sky130_fd_pr__res_high_po w=0.69 l=340
 XRd8 div7 div8 vss sky130_fd_pr__res_high_po w=0.69 l=340
 XRd9 div8 vss vss sky130_fd_pr__res_high_po w=0.69 l=340
 
-* ripple filter, 1 us with the divider's 356 kOhm
-XCcm vcmref vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37
+* ripple filter, 1 us with the divider's 356 kOhm, four units of the 37 um square
+XCcm1 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+XCcm2 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+XCcm3 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+XCcm4 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 
 * settling threshold, 4.1 : 4.9 units, 2 % under vcmref
 * This divider carries no capacitor, so the threshold is up long before vcmref.
@@ -71,7 +74,15 @@ XRt9 tap8 tap9 vss sky130_fd_pr__res_high_po w=0.69 l=340
 XRt10 tap9 vss vss sky130_fd_pr__res_high_po w=0.69 l=340
 
 * common-mode sense follower
-Xsense vdd vss vcmref vcmsense sensedrain sensedrain vbn vbp lpf_follower
+* A quarter of the filter followers' lvt device and native cascode at a quarter of their feed
+* current, so vcmsense sits one follower Vgs below vcmref at the same Vds. It drives only CMFB
+* gates, so it needs no shunt loop, and it saves the 67 uA of a whole lpf_follower.
+XMsense sensemid vcmref vcmsense vcmsense sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsensecas vdd vcmref sensemid vss sky130_fd_pr__nfet_03v3_nvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 4.2 uA, the vbn convention device at 1.7/4
+XMsensesink vcmsense vbn vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=4 ad=0.493 as=0.493 pd=3.98 ps=3.98
+* p-well to deep n-well junction of a 6 by 10 um p-well, as in lpf_follower
+Cwell_sense vcmsense vdd 35f
 
 * bias current check, 1.25 uA copy against 1.2 MOhm
 XMbc biasok vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -101,9 +112,26 @@ XMg1n ready biasbad vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.1
 XMg2n ready cmpbad vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMg3n ready enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* OTA reference, fixed at the vbp level until the code-scaled copies are in
-XMota_n vbota vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMota_p vbota vbota vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* OTA reference, scaled by code[6:2]
+* A base of 22 units and five binary copies of one unit each step. Every unit is one 0.5/16
+* finger, so the copies keep their ratio at every corner, and every branch has the same
+* series switch. A base of 29 would make the reference go exactly as alpha, but the OTA then
+* reaches 19 % more bandwidth at ff_hot, code 14, than at ss_cold, code 103. With 22 the
+* reference rises faster than alpha, which evens the corners out to within 10 %.
+XMota_base obase vbn vss vss sky130_fd_pr__nfet_01v8 w=11 l=16 nf=22 ad=1.595 as=1.74 pd=17.38 ps=18.96
+XMota_c2 oc2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMota_c3 oc3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+XMota_c4 oc4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74
+XMota_c5 oc5 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 nf=8 ad=0.58 as=0.725 pd=6.32 ps=7.9
+XMota_c6 oc6 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 nf=16 ad=1.16 as=1.305 pd=12.64 ps=14.22
+XMota_sbase vbota en obase vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMota_s2 vbota code2 oc2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMota_s3 vbota code3 oc3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMota_s4 vbota code4 oc4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMota_s5 vbota code5 oc5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMota_s6 vbota code6 oc6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 10.2 uA at tt and code 62, sized with the base for the same OTA currents as before
+XMota_p vbota vbota vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
 XMota_off vbota en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads

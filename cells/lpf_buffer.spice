@@ -1,9 +1,10 @@
 * Buffer pair with attenuators
-.subckt lpf_buffer vdd vss inp inn followp follown attp attn dgnd code0 code1 code2 code3 code4 code5 code6 vbn vbp
+.subckt lpf_buffer vdd vss inp inn followp follown attp attn dgnd drainp gatep drainn gaten
++ code0 code1 code2 code3 code4 code5 code6 vbn vbp
 
-* followers, shunt loop closed here
-Xfollowp vdd vss inp followp drainp drainp vbn vbp lpf_follower
-Xfollown vdd vss inn follown drainn drainn vbn vbp lpf_follower
+* followers, shunt loops closed by the level above so that a bench can break them
+Xfollowp vdd vss inp followp drainp gatep vbn vbp lpf_follower
+Xfollown vdd vss inn follown drainn gaten vbn vbp lpf_follower
 
 * attenuators sharing one differential ground
 Xattp followp attp dgnd code0 code1 code2 code3 code4 code5 code6 codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 vdd vss lpf_attenuator

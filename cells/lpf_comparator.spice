@@ -22,22 +22,25 @@ XMbnoff vbnl enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * The first-stage tails are mirrored at L 4 rather than from vbp, because at the
 * 200 mV reference step their mismatch enters as a gain error between the pairs.
 XMrefn vbtail vbnl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMrefp vbtail vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMrefp vbtail vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
 * pull-up keeps the tails off while disabled
 XMtailoff vbtail en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * difference pairs, 20 uA tails
-* W.L 256 for 0.4 % current match
-XMt1 tail1 vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMt2 tail2 vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* W.L 1024, because the tails' mismatch is a gain error between the pairs that the mean of
+* the two searches does not cancel
+XMt1 tail1 vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=8 ad=37.12 as=37.12 pd=256.58 ps=256.58
+XMt2 tail2 vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=8 ad=37.12 as=37.12 pd=256.58 ps=256.58
 * gm/Id 7 so the pairs stay linear at 200 mV, W.L 160 for 0.7 mV Vt match
 XM1 prex inp tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM2 prey inn tail1 tail1 sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM3 prey refp tail2 tail2 sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM4 prex refn tail2 tail2 sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 31 kOhm loads for 0.6 V common mode, 1.41 wide for 0.15 % match and low parasitic
-XR1 prex vss vss sky130_fd_pr__res_high_po w=1.41 l=132
-XR2 prey vss vss sky130_fd_pr__res_high_po w=1.41 l=132
+* 23 kOhm loads, 1.41 wide for 0.15 % match and low parasitic
+* At ff_hot the input pair sits up to 0.19 V lower than the reference pair; with 31 kOhm it
+* neared triode and its gain fell 2 % under the reference pair's.
+XR1 prex vss vss sky130_fd_pr__res_high_po w=1.41 l=100
+XR2 prey vss vss sky130_fd_pr__res_high_po w=1.41 l=100
 
 * second gain stage, 20 uA from vbp, 2x the reference device
 XMt3 tail3 vbpl vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58

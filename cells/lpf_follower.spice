@@ -2,27 +2,55 @@
 .subckt lpf_follower vdd vss in out drain gate vbn vbp
 
 * follower, lvt in deep n-well with body at source
-* 48/0.5 runs near gm/Id 20 at tt, which keeps Vgs under 0.6 V at ss_cold for sink headroom
-Xfollow drain in out out sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32
+* 24/0.5 runs near gm/Id 20 at 17 uA and keeps Vgs under 0.58 V at ss_cold for sink headroom
+Xfollow mid in out out sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
 
-* drain feed, 4x the vbp reference for 40 uA
-Xfeed drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+* cascode on the follower drain, gate on the input so that the follower keeps its Vds
+* The drain node's resistance sets the low-frequency output resistance, which the attenuator's
+* code-dependent input admittance turns into gain steps. An lvt cascode big enough to leave the
+* follower any Vds loaded a 50 kOhm gate source into a 52 degree shunt loop, so the cascode is
+* native. It sits in the substrate outside the deep n-well, with body at vss.
+* 2/0.5 runs it dense enough to keep 0.14 V of Vds at ss_cold and leave the follower 0.43 V.
+* At ss_cold the drain node falls to the input level, so the cascode goes linear on positive
+* peaks there and the follower falls back to its own output resistance.
+Xcascode drain in mid vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* p-well to deep n-well junction, deep n-well at vdd
+* 8 by 18 um of p-well holds the follower and its tap ring. The junction is its zero-bias
+* capacitance from the kit's pw2dn figures (0.389 fF/um2, 0.374 fF/um), because the kit's diode
+* subcircuit fails the operating point with its area in um2 and has no capacitance in m2.
+Cwell out vdd 75f
+
+* drain feed, 17 uA at tt, L 2 for drain-node resistance
+Xfeed drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 
 * shunt, lvt
-* 24/0.5 leaves the follower 0.31 V of Vds at ss_cold with in at 1.15 V. A wider shunt
-* drops Vsg so far at ff_hot that the feed leaves saturation.
+* A wider shunt drops Vsg so far at ff_hot that the feed leaves saturation.
 Xshunt out gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
 
-* output sink, 8x the vbn reference for 80 uA
-* The standing shunt current is 40 uA, not 20 uA, because the attenuator draws up to 31 uA
-* peak at 0.15 V and ff_hot, and the shunt must not cut off on the negative half wave.
-Xsink out vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
+* sink reference, 2.4 uA at tt, same L as the feed so that the shunt current tracks it
+Xsinkfeed sinkgate vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsinkdiode sinkgate sinkgate vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=2 ad=1.334 as=1.334 pd=9.78 ps=9.78
+
+* output sink, 28x the local diode for 64 uA at tt
+* The standing shunt current is 48 uA at tt, because the attenuator draws 31 uA at the
+* negative peak of 0.15 V and the bias current falls faster than that load at ss_cold, where
+* 4 uA is left in the shunt.
+* 128/2 has the gate area of 64/4 and half its Vdsat. At 64/4 the sink kept only 36 mV
+* above Vdsat at the negative peak at ff, 1.62 V, 85 C, and 48 mV at ss_cold.
+Xsink out sinkgate vss vss sky130_fd_pr__nfet_01v8 w=128 l=2 nf=32 ad=37.12 as=37.12 pd=274.56 ps=274.56
 
 * shunt loop compensation
-* 0.8 pF at the high-impedance drain makes it the dominant pole, 50 to 60 MHz crossover
-Xcomp drain vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* 1 pF at the high-impedance drain makes it the dominant pole, 20 to 50 MHz crossover.
+* 6 kOhm in series puts a zero near 25 MHz, under the output pole with a 1 pF load.
+* The replica's input followers see the step string's 50 kOhm at their gates, whose pole
+* sits near the crossover. With 3.2 kOhm they kept 57 degrees at ss_cold, -40 C.
+Xcompres drain compmid vss sky130_fd_pr__res_high_po w=1.41 l=25
+Xcomp compmid vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * estimated wire
 Cw_drain drain vss 10f
+Cw_mid mid vss 5f
 Cw_out out vss 20f
+Cw_sinkgate sinkgate vss 5f
 .ends lpf_follower

@@ -1,8 +1,8 @@
 * Integrator core
 .subckt lpf_integrator vdd vss inp inn outp outn followp follown attp attn dgnd cmsense
-+ vcmsense code0 code1 code2 code3 code4 code5 code6 vbn vbp vbota
++ drainp gatep drainn gaten vcmsense code0 code1 code2 code3 code4 code5 code6 vbn vbp vbota
 Xota vdd vss inp inn outp outn cmsense vcmsense vbn vbota lpf_ota
-Xbuffer vdd vss outp outn followp follown attp attn dgnd
+Xbuffer vdd vss outp outn followp follown attp attn dgnd drainp gatep drainn gaten
 + code0 code1 code2 code3 code4 code5 code6 vbn vbp lpf_buffer
 
 * estimated wire

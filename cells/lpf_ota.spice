@@ -1,31 +1,49 @@
 * Recycling folded-cascode OTA
 .subckt lpf_ota vdd vss inp inn outp outn cmsense vcmsense vbn vbota
 
-* tail, 19x the vbota reference for 190 uA
+* tail, 17.7x the vbota reference, 211 uA at tt and code 62
 Xtail tail vbota vdd vdd sky130_fd_pr__pfet_01v8 w=152 l=1 nf=19 ad=23.2 as=23.2 pd=165.8 ps=165.8
 
-* input pair, each side split 0.7 : 0.3 into a folding half and a recycling half
-* lvt at L 0.5 and 0.34 uA/um, gm/Id near 15, which is close to the most the pfet gives
-* before Id/W collapses. The bodies go to vdd: the body effect lifts the tail by about
-* 0.13 V, so the recycling halves keep 0.37 V of Vsd above the mirror diodes at ss_cold.
-Xinpa fn inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=208 l=0.5 nf=26 ad=30.16 as=32.48 pd=215.5 ps=232.1
-Xinpb dp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=88 l=0.5 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
-Xinna fp inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=208 l=0.5 nf=26 ad=30.16 as=32.48 pd=215.5 ps=232.1
-Xinnb dn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=88 l=0.5 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
+* input pair, each side split 0.75 : 0.25 into a folding half and a recycling half
+* lvt at L 1 and gm/Id near 15. Against L 0.5 this quarters the pair's flicker, and the
+* folding half's output conductance on the folds falls to a third, so more of the signal
+* current reaches the cascodes. The recycling half is 19 fingers and not 22, because at
+* L 1 it takes its full share of the tail, and the mirrored current would then leave the
+* common-mode sinks too little range.
+* The bodies go to vdd: the body effect lifts the tail by about 0.13 V, so the recycling
+* halves keep 0.37 V of Vsd above the mirror diodes at ss_cold.
+Xinpa fn inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=424 l=1 nf=53 ad=62.64 as=62.64 pd=447.66 ps=447.66
+Xinpb dp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=152 l=1 nf=19 ad=23.2 as=23.2 pd=165.8 ps=165.8
+Xinna fp inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=424 l=1 nf=53 ad=62.64 as=62.64 pd=447.66 ps=447.66
+Xinnb dn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=152 l=1 nf=19 ad=23.2 as=23.2 pd=165.8 ps=165.8
 
 * recycling mirrors, 1 : 3, crossed so the inp half adds to the outp fold
-* These carry signal, so they are short lvt devices at gm/Id 13 and not 4 um sinks.
-* At L 4 the mirror pole would fall near 25 MHz, far inside the integrator loop.
-Xmirpd dp dp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-Xmirpo fp dp vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-Xmirnd dn dn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-Xmirno fn dn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+* The diode's noise reaches the fold three times over, so each mirror device carries a
+* 4.6 kOhm source resistor (three in parallel on the output) that drops 0.09 to 0.15 V.
+* This roughly halves the mirror's noise current and suppresses its flicker. L 0.5 halves
+* the gate load, which the resistor would otherwise turn into a mirror pole low enough to
+* cost 3 % of the open-loop bandwidth. A longer resistor starves the recycling halves of
+* Vsd at ss_cold, 85 C (0.22 V left here).
+Xmirpd dp dp sdp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xmirpo fp dp sfp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+Xmirnd dn dn sdn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xmirno fn dn sfn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 
-* nmos cascodes, 24 uA at gm/Id 18, L 0.3 for a fold pole near 1 GHz
+* mirror source resistors, one 16 um segment each
+XRdp sdp vss vss sky130_fd_pr__res_high_po w=1.41 l=16
+XRop1 sfp vss vss sky130_fd_pr__res_high_po w=1.41 l=16
+XRop2 sfp vss vss sky130_fd_pr__res_high_po w=1.41 l=16
+XRop3 sfp vss vss sky130_fd_pr__res_high_po w=1.41 l=16
+XRdn sdn vss vss sky130_fd_pr__res_high_po w=1.41 l=16
+XRon1 sfn vss vss sky130_fd_pr__res_high_po w=1.41 l=16
+XRon2 sfn vss vss sky130_fd_pr__res_high_po w=1.41 l=16
+XRon3 sfn vss vss sky130_fd_pr__res_high_po w=1.41 l=16
+
+* nmos cascodes, 24 uA at gm/Id 18, L 0.3 for the fold pole
 Xcasnp outp vcn fp vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 Xcasnn outn vcn fn vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
-* output sources, 2.5x the vbota reference
+* output sources, 2.3x the vbota reference
 Xsrcp srcp vbota vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 Xsrcn srcn vbota vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
@@ -58,12 +76,15 @@ Xcmrefdio cmref cmref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.2
 Xcmfp fp cmref vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
 Xcmfn fn cmref vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
-* output capacitors, 0.65 pF each
-* They hold the integrator loop crossover near 240 MHz, where the mirror doublet and the
-* fold pole leave at least 61 degrees. Smaller capacitors raise the open-loop bandwidth
-* at the cost of that margin.
-Xcxp outp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-Xcxn outn vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* output capacitors, 1.17 pF each behind a 1.2 kOhm zero resistor (tt, 85 C)
+* The capacitors set the integrator loop crossover near 130 MHz at tt, below the fold pole,
+* and cost 11 % of the open-loop bandwidth. The resistor puts a zero near 110 MHz (90 MHz at
+* ss_cold, 150 MHz at ff_hot), which leads the phase at crossover and leaves 15 dB of gain
+* margin. It lifts the worst loop at ff_hot, 85 C from 63 to 72 degrees against 1.46 pF alone.
+XRzp outp zp vss sky130_fd_pr__res_high_po w=1.41 l=4
+XRzn outn zn vss sky130_fd_pr__res_high_po w=1.41 l=4
+Xcxp zp vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+Xcxn zn vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * estimated wire
 Cw_outp outp vss 20f

@@ -168,6 +168,27 @@ def corner_3db(frequency, gain_db):
     return math.exp(f0 + (target - g0) * (f1 - f0) / (g1 - g0))
 
 
+def unity_crossing(frequency, gain):
+    """Frequency at which a falling magnitude first crosses 1, interpolated on log axes"""
+    frequency = _finite("frequency", frequency)
+    gain = _finite("gain", gain)
+    if frequency.size != gain.size or frequency.size < 2:
+        raise MeasureError("frequency and gain differ in length or are too short")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency does not increase")
+    if np.any(gain <= 0):
+        raise MeasureError("gain holds a magnitude that is not positive")
+    if gain[0] <= 1:
+        raise MeasureError("the gain starts at or below unity")
+    below = np.where(gain < 1)[0]
+    if below.size == 0:
+        raise MeasureError("the gain never falls below unity")
+    index = below[0]
+    g0, g1 = math.log(gain[index - 1]), math.log(gain[index])
+    f0, f1 = math.log(frequency[index - 1]), math.log(frequency[index])
+    return math.exp(f0 + (0 - g0) * (f1 - f0) / (g1 - g0))
+
+
 def loop_phase_margin(frequency, loop_gain):
     """Phase margin in degrees of a loop gain T (complex), at its first unity crossing"""
     frequency = _finite("frequency", frequency)

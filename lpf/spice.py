@@ -78,3 +78,38 @@ def read_table(path, columns):
 def figure(name, value):
     """Print one figure for signoff"""
     print("%s = %.6g" % (name, value), flush=True)
+
+
+def read_ascii_raw(path):
+    """Vectors of the first plot of an ascii rawfile, real parts only"""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise MeasureError("%s is missing" % path)
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError) as error:
+        raise MeasureError("%s is not an ascii rawfile" % path) from error
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.split()
+        if len(fields) < 2:
+            raise MeasureError("%s has a garbled variable line" % path)
+        names.append(fields[1])
+    numbers = []
+    for line in lines[values_at:]:
+        fields = line.split()
+        if not fields:
+            continue
+        text = fields[-1].split(",")[0]
+        try:
+            numbers.append(float(text))
+        except ValueError as error:
+            raise MeasureError("%s holds a value that is not a number: %s" % (path, text)) from error
+    if len(numbers) != count * points or points == 0:
+        raise MeasureError("%s holds %d values, not %d" % (path, len(numbers), count * points))
+    data = np.array(numbers).reshape(points, count)
+    return {name: data[:, index] for index, name in enumerate(names)}

@@ -1,4 +1,5 @@
 // Calibration sequencer and SAR search
+`timescale 1ns / 1ps
 module lpf_sar #(
     parameter int WAIT_CYCLES = 352,
     parameter int RESET_CYCLES = 16,
@@ -37,15 +38,25 @@ module lpf_sar #(
   logic pass;
   logic [6:0] decided;
   logic [7:0] sum;
+  logic clock;
+
+  // Stop the clock once the code is applied
+  // The gate opens again as soon as rst_n clears cal_done, so the reset synchroniser
+  // can run on the gated clock too.
+  lpf_clock_gate gate (
+      .clk(clk),
+      .enable(!cal_done),
+      .gated_clk(clock)
+  );
 
   // Synchronise the reset release
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clock or negedge rst_n) begin
     if (!rst_n) reset_sync <= 2'b00;
     else reset_sync <= {reset_sync[0], 1'b1};
   end
 
   // Synchronise the bias ready flag
-  always_ff @(posedge clk or negedge reset_sync[1]) begin
+  always_ff @(posedge clock or negedge reset_sync[1]) begin
     if (!reset_sync[1]) ready_sync <= 2'b00;
     else ready_sync <= {ready_sync[0], ready};
   end
@@ -55,7 +66,7 @@ module lpf_sar #(
   assign decided = pass ? trial & ~(7'd1 << bit_index) : trial;
   assign sum = {1'b0, first_result} + {1'b0, decided} + 8'd1;
 
-  always_ff @(posedge clk or negedge reset_sync[1]) begin
+  always_ff @(posedge clock or negedge reset_sync[1]) begin
     if (!reset_sync[1]) begin
       state <= WAIT_READY;
       count <= '0;
@@ -146,5 +157,22 @@ module lpf_sar #(
       endcase
     end
   end
+
+endmodule
+
+// Clock gate with the enable latched while the clock is low
+module lpf_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+  logic enable_latched;
+
+  always_latch begin
+    if (!clk) enable_latched = enable;
+  end
+
+  assign gated_clk = clk & enable_latched;
 
 endmodule

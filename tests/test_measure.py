@@ -188,3 +188,23 @@ def test_loop_phase_margin_integrator_loop():
     loop = 1e5 / ((1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * 30e6)))
     margin, _ = measure.loop_phase_margin(frequency, loop)
     assert margin == pytest.approx(90 - math.degrees(math.atan(9.53 / 30)), abs=0.5)
+
+
+def test_unity_crossing_known():
+    frequency = np.logspace(4, 9, 501)
+    gain = 1e3 / np.sqrt(1 + (frequency / 3e4) ** 2)
+    assert measure.unity_crossing(frequency, gain) == pytest.approx(3e7, rel=1e-3)
+
+
+def test_unity_crossing_refuses_bad_curves():
+    frequency = np.logspace(4, 9, 51)
+    with pytest.raises(MeasureError):
+        measure.unity_crossing(frequency, np.full(51, 10.0))
+    with pytest.raises(MeasureError):
+        measure.unity_crossing(frequency, np.full(51, 0.5))
+    with pytest.raises(MeasureError):
+        measure.unity_crossing(frequency[::-1], np.linspace(10, 0.1, 51))
+    gain = np.linspace(10, 0.1, 51)
+    gain[3] = np.nan
+    with pytest.raises(MeasureError):
+        measure.unity_crossing(frequency, gain)

@@ -3,13 +3,14 @@ import argparse
 import math
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
 
 from lpf import measure
-from lpf.benches.common import calibrate, code_sources, core_instance, preamble
-from lpf.spice import SimulationError, environment, figure, read_table, run
+from lpf.benches.common import calibrate, code_sources, core_instance, preamble, report_calibration
+from lpf.spice import SimulationError, environment, figure, read_ascii_raw, read_table, run
 
 DIFFERENTIAL_INPUT = """
 Vinp sp cm dc 0 ac 0.5
@@ -46,6 +47,60 @@ wrdata tune.txt hertz gain
     figure("reject_2mhz_db", reject)
 
 
+# contributors grouped as in the noise budget, first match wins
+NOISE_GROUPS = [
+    ("ota_a1", r"\.xbiquad_a\.xfirst\.xota\."),
+    ("ota_a2", r"\.xbiquad_a\.xsecond\.xota\."),
+    ("ota_b", r"\.xbiquad_b\.x(first|second)\.xota\."),
+    ("r1_r2_a", r"\.xbiquad_a\.(xr[12][pn]_|xfirst\.xbuffer\.xatt)"),
+    ("rin_a", r"(\.xbiquad_a\.xrin[pn]_|\.xinput\.xatt)"),
+    ("r3_a", r"\.xbiquad_a\.(xr3[pn]_|xsecond\.xbuffer\.xatt)"),
+    ("resistors_b", r"\.xbiquad_b\.(xr|x(first|second)\.xbuffer\.xatt)"),
+    ("followers", r"\.xfollow[pn]\."),
+    ("source", r"^onoise_rs[pn]$"),
+    ("other", r""),
+]
+
+
+def device_totals(vectors):
+    """Names of each device's own noise vector, leaving out its per-source parts"""
+    names = {name for name in vectors if name.startswith("onoise")} - {"onoise_spectrum", "onoise_total"}
+    totals = []
+    for name in sorted(names):
+        # a part carries its device's name and one more suffix (.id, .1overf, _thermal)
+        parents = [name[:name.rfind(mark)] for mark in "._" if name.rfind(mark) > 0]
+        if not any(parent in names for parent in parents):
+            totals.append(name)
+    return totals
+
+
+def noise_shares(vectors, frequency):
+    """Input-referred share of each contributor group at one frequency, in V/rtHz"""
+    hertz = vectors.get("frequency")
+    if hertz is None or "onoise_spectrum" not in vectors or "inoise_spectrum" not in vectors:
+        raise measure.MeasureError("the noise plot lacks frequency or the total spectra")
+    index = int(np.argmin(np.abs(np.log(hertz / frequency))))
+    if abs(math.log(hertz[index] / frequency)) > 1e-6:
+        raise measure.MeasureError("the noise sweep has no point at %g Hz" % frequency)
+    referral = vectors["inoise_spectrum"][index] / vectors["onoise_spectrum"][index]
+    power = {name: 0.0 for name, _ in NOISE_GROUPS}
+    total = 0.0
+    for name in device_totals(vectors):
+        share = (vectors[name][index] * referral) ** 2
+        total += share
+        for group, pattern in NOISE_GROUPS:
+            if re.search(pattern, name):
+                power[group] += share
+                break
+    if total <= 0:
+        raise measure.MeasureError("the noise plot holds no device contributions")
+    summed = math.sqrt(total)
+    quoted = vectors["inoise_spectrum"][index]
+    if abs(summed - quoted) > 0.02 * quoted:
+        raise measure.MeasureError("the contributions sum to %.3g, the total is %.3g" % (summed, quoted))
+    return {name: math.sqrt(value) for name, value in power.items()}, quoted
+
+
 def noise(settings, code):
     deck = preamble(settings, "Noise of the core at the calibrated code") + code_sources(code) + \
         core_instance(input_common_mode()) + """
@@ -53,22 +108,21 @@ Vinp sp cm dc 0 ac 1
 Rsp sp inp 1k
 Rsn cm inn 1k
 .control
-noise v(outp,outn) Vinp dec 10 10k 1meg
+noise v(outp,outn) Vinp dec 10 10k 1meg 1
 setplot noise1
-let hertz = real(frequency)
-let input = inoise_spectrum
-set wr_singlescale
-set wr_vecnames
-wrdata noise.txt hertz input
-setplot noise2
-print all
+set filetype=ascii
+write noise_contributors.raw all
 .endc
 .end
 """
     run(deck, "noise", settings["dir"])
-    table = read_table(pathlib.Path(settings["dir"]) / "noise.txt", ["hertz", "input"])
-    value = float(np.interp(math.log(100e3), np.log(table["hertz"]), table["input"]))
-    figure("vn_100khz_nv", value * 1e9)
+    vectors = read_ascii_raw(pathlib.Path(settings["dir"]) / "noise_contributors.raw")
+    shares, total = noise_shares(vectors, 100e3)
+    for name, value in sorted(shares.items(), key=lambda item: -item[1]):
+        print("noise share %-12s %7.2f nV/rtHz" % (name, value * 1e9), file=sys.stderr, flush=True)
+    for name, value in shares.items():
+        figure("share_%s_nv" % name, value * 1e9)
+    figure("vn_100khz_nv", total * 1e9)
 
 
 def thd(settings, code):
@@ -128,9 +182,13 @@ def main():
     parser.add_argument("--code", type=int, help="skip calibration and use this code")
     args = parser.parse_args()
     settings = environment()
-    code = args.code if args.code is not None else calibrate(settings)
-    print("calibrated code %d" % code, file=sys.stderr, flush=True)
-    figure("code", code)
+    if args.code is None:
+        calibration = calibrate(settings)
+        report_calibration(calibration)
+        code = calibration["code"]
+    else:
+        code = args.code
+        figure("code", code)
     BENCHES[args.bench](settings, code)
 
 

@@ -1,13 +1,16 @@
 """Decks shared by the command benches"""
 import pathlib
+import re
+import sys
 
 from lpf import measure
-from lpf.spice import read_table, run
+from lpf.spice import figure, read_table, run
 
-LEVELS = ["cells/lpf_replica.spice", "cells/lpf_biquad.spice", "cells/lpf_core.spice",
+LEVELS = ["cells/lpf_replica.spice", "cells/lpf_biquad_a.spice", "cells/lpf_biquad_b.spice", "cells/lpf_core.spice",
           "cells/lpf_logic.spice", "cells/lpf_top.spice"]
 # off the clock grid, because a run that ends on an edge stops with a tiny timestep
 CALIBRATION_END = 61.97e-6
+SEARCH_FIGURES = ("search_positive", "search_negative", "ready_to_done_cycles")
 
 
 def preamble(settings, title):
@@ -63,11 +66,35 @@ wrdata calibration.txt v(cal_done) v(code6) v(code5) v(code4) v(code3) v(code2) 
 .end
 """
     deck = deck.replace("$ROOT", settings["root"])
-    run(deck, "calibration", settings["dir"])
+    log = run(deck, "calibration", settings["dir"])
     bits = ["v(code%d)" % index for index in range(6, -1, -1)]
     table = read_table(pathlib.Path(settings["dir"]) / "calibration.txt", ["time", "v(cal_done)"] + bits)
     measure.first_crossing(table["time"], table["v(cal_done)"], 0.5 * settings["vdd"])
-    return measure.code_at(table["time"], [table[bit] for bit in bits], table["time"][-1], settings["vdd"])
+    code = measure.code_at(table["time"], [table[bit] for bit in bits], table["time"][-1], settings["vdd"])
+    result = {"code": code}
+    result.update(search_results(log))
+    return result
+
+
+def search_results(log):
+    """Both search results and the clock cycles from ready to cal_done, as the logic prints them"""
+    found = {}
+    for name in SEARCH_FIGURES:
+        values = re.findall(r"lpf_sar: %s = (-?\d+)" % name, log)
+        if len(values) != 1:
+            raise measure.MeasureError("the logic printed %s %d times, not once" % (name, len(values)))
+        found[name] = int(values[0])
+    return found
+
+
+def report_calibration(calibration):
+    """Print the calibration figures that every calibrated bench carries"""
+    print("calibrated code %d, searches %d and %d, %d cycles" % (
+        calibration["code"], calibration["search_positive"], calibration["search_negative"],
+        calibration["ready_to_done_cycles"]), file=sys.stderr, flush=True)
+    figure("code", calibration["code"])
+    for name in SEARCH_FIGURES:
+        figure(name, calibration[name])
 
 
 def code_sources(code):

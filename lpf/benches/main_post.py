@@ -1,21 +1,42 @@
 """Figures of the whole-filter transient"""
 import os
 import pathlib
+import re
+import subprocess
 import sys
 
 from lpf import measure
+from lpf.benches.common import SEARCH_FIGURES, search_results
 from lpf.spice import figure, read_table
 
 WINDOW_START = 68e-6
 DONE_BY = 63e-6
 TONES = (100e3, 600e3)
+BLOCKS = ("bias", "input", "biquad_a", "biquad_b", "replica")
+
+
+def logic_power(folder):
+    """Logic power after cal_done from the estimate of scripts/logic_power.py, in W
+
+    The co-simulated logic draws no supply current, so its part is an estimate from the
+    kit's typical liberty until the logic's flow reports power.
+    """
+    script = pathlib.Path(__file__).resolve().parents[2] / "scripts" / "logic_power.py"
+    result = subprocess.run([sys.executable, str(script), "--out", str(folder / "logic_power")],
+                            capture_output=True, text=True, timeout=300)
+    (folder / "logic_power.log").write_text(result.stdout + result.stderr)
+    values = re.findall(r"^logic_power_uw = (\S+)$", result.stdout, re.MULTILINE)
+    if result.returncode != 0 or len(values) != 1:
+        raise measure.MeasureError("the logic power estimate failed, see %s" % (folder / "logic_power.log"))
+    return float(values[0]) * 1e-6
 
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     bits = ["v(code%d)" % index for index in range(6, -1, -1)]
-    columns = ["time", "v(outp)", "v(outn)", "v(sourcep)", "v(sourcen)", "v(cal_done)", "supply"] + bits
+    columns = ["time", "v(outp)", "v(outn)", "v(sourcep)", "v(sourcen)", "v(cal_done)", "supply"] + bits + \
+        ["supply_" + block for block in BLOCKS]
     table = read_table(folder / "main.txt", columns)
     time = table["time"]
 
@@ -29,16 +50,34 @@ def main():
     source = table["v(sourcep)"] - table["v(sourcen)"]
     corner, gain_db, _ = measure.corner_from_tones(time, output, source, TONES, WINDOW_START, 1)
 
+    # mean supply power over 10 us after calibration, in total and by block
     window = (time >= WINDOW_START) & (time <= WINDOW_START + 10e-6)
-    current = table["supply"][window]
-    power = vdd * float(sum(current[1:] * (time[window][1:] - time[window][:-1]))) / (
-        time[window][-1] - time[window][0])
+
+    def mean_power(current):
+        current = current[window]
+        span = time[window]
+        return vdd * float(sum(current[1:] * (span[1:] - span[:-1]))) / (span[-1] - span[0])
+
+    power = mean_power(table["supply"])
+    parts = {block: mean_power(table["supply_" + block]) for block in BLOCKS}
+    print("main: %.3g mW of the supply is outside the sensed blocks" % ((power - sum(parts.values())) * 1e3),
+          file=sys.stderr)
+
+    # searches and cycle count, as the co-simulated logic printed them into the run's log
+    calibration = search_results((folder / "run.log").read_text())
 
     figure("code", code)
+    for name in SEARCH_FIGURES:
+        figure(name, calibration[name])
     figure("cal_done_us", done_at * 1e6)
     figure("fc_khz", corner / 1e3)
     figure("gain_db", gain_db)
-    figure("power_mw", power * 1e3)
+    for block, value in parts.items():
+        figure("power_%s_mw" % block, value * 1e3)
+    logic = logic_power(folder)
+    figure("power_logic_mw", logic * 1e3)
+    figure("power_analog_mw", power * 1e3)
+    figure("power_mw", (power + logic) * 1e3)
 
 
 if __name__ == "__main__":

@@ -70,3 +70,42 @@ First the bias's ready comparator tapped the wrong divider node, then it shared 
 
 ## Calibration settled at code 64 at ss_cold
 At ss_cold both searches ended at 64, giving 489 kHz from the whole filter. The replica's reset switches were standard-Vt devices, which at -40 C stayed off with the integrator outputs at 0.9 V and its inputs at 0.3 V, so 80 mV stayed on the integrator from one trial to the next and every trial after the first passed early. The switches are now wide lvt devices. The 0.4 V step also drove the low input follower of the replica into its sink's triode region (0.15 V at its output), so the step is now 0.2 V. Calibration then settled at code 96 at ss_cold (594 kHz).
+
+## The kit's clock buffer as transistors slowed calibration fourfold
+With sky130_fd_sc_hd__clkbuf_1 placed as transistors on clk, its fast edges cost about 25 timepoints a clock edge: the first 5 us of calibration took 3205 timepoints and 104 s of CPU, against 932 and 22 s without it, and a whole calibration ran past 20 minutes with the machine loaded. A 50 fF load on its output, Gear integration, the KLU solver and dropping the 50 Ohm clock source resistance each changed the count by less than a quarter. The kit buffer now sits in front of lpf_sar inside the co-simulated logic, as the kit's own Verilog model, and its switching power is part of the logic estimate.
+
+## The kit's p-well to deep n-well diode failed the operating point
+sky130_fd_pr__model__parasitic__diode_pw2dn placed with its area in um2, as the kit's other devices take it under the models' scale, failed every operating-point method even alone on a 1 MOhm resistor, and with its area in m2 it converged but had no capacitance. Each follower's junction is a 106 fF capacitor to vdd, the kit's zero-bias figures (0.389 fF/um2 and 0.374 fF/um) for a 12 by 18 um p-well, which overstates the reverse-biased junction by about a third.
+
+## The calibrated corner was 629 kHz at tt after the clock fix
+With the clock bridged at one threshold, no trial gains an edge, and the replica's old trim, fitted on runs with extra edges, calibrated tt to code 69 and 629.4 kHz. The replica's input and feedback resistors were shortened to 0.953 of their element value (scripts/size_filter.py --replica-trim 0.953).
+
+## The comparator residual reached 6.4 mV at ff_hot
+With 31 kOhm first-stage loads, the input pair at ff_hot sat about 0.17 V lower, near triode, and the first stage lost so much gain that the latch offset came back to the input. The residual after the two searches ranged from 0.60 mV at tt to 6.37 mV at ff_hot over 10 samples (`signoff sim signoff/lpf.toml comparator`, schematic). The loads are now 23 kOhm and the tails 128/8 um, so that tail mismatch no longer moves the split. 18 kOhm was also tried, but at a stage gain of 0.9 the latch error came to -0.54 mV.
+
+## The comparator bench first read a zero residual
+Its bisection read the decision from vectors made after the transient, which ngspice had already dropped with the transient's plot, so every trial read 0. The decision is now read inside each run. A first draft also held both input pairs at vcmsense, where the offset of the reference pair hides the failure at the corner, so each pair now sits at the level that the replica gives it.
+
+## Noise at ff_hot was 77 nV/rtHz with 8/1 um recycling mirrors
+At ff_hot, 85 C and code 22 the OTA of integrator A1 gave 40 nV/rtHz of the input noise, half of it from the recycling mirror diodes (thermal 14.9, flicker 12.4 nV/rtHz each), whose noise the 1 : 3 mirror copies three times into the fold (`signoff sim signoff/lpf.toml noise --corner ff_hot`, schematic). Each mirror device now has a 4.6 kOhm source resistor, which lowers the mirror's current noise at no current, and the share fell to 29.6 nV/rtHz and the total to 69.5.
+
+## Mirror degeneration first cost bandwidth
+With the resistor under the L 1 um mirror devices, the diode node's impedance rose from 1/gm to R + 1/gm, the mirror pole fell, and its doublet cut the open-loop bandwidth at ss_cold, -40 C from 33.2 to 31.6 MHz. The mirror devices are now L 0.5 um, which halves the gate load and gives 33.1 MHz.
+
+## A longer mirror resistor starved the recycling halves at ss_cold, 85 C
+At 0.19 V of resistor drop the recycling halves of the input pair kept 0.15 V of Vsd against a 0.11 V Vdsat, because the input common mode of 0.32 V there holds the tail near 1.0 V, and the bandwidth fell to 31.5 MHz. The 16 um resistor (0.15 V drop) was kept. Widening the recycling halves to 21 fingers helped at -40 C but deepened the same drop at 85 C (32.1 MHz), so it was not kept.
+
+## alpha A_f(k) stepped by up to 1.32 LSB
+The ladder alone stepped by 0.998 to 1.000 LSB, but the follower gain was 0.15 % higher at codes with few bits set (16, 32, 64, 112), because the ladder's input admittance changes with the code and the follower had 39 Ohm of output resistance at 100 kHz. Steps into those codes were 1.2 to 1.32 LSB at tt (`benches/attenuator.sp`, schematic). A longer follower (96/1) only brought the output resistance to 27.5 Ohm and the largest step to 1.21 LSB, because the lvt device's intrinsic gain rose only from 78 to 92 and the follower's own output resistance set the drain node. A native cascode on the follower drain now holds its Vds, which gives 8 to 10 Ohm and steps of 0.91 to 1.08 LSB at every corner.
+
+## An lvt cascode on the follower cost the replica's input loop
+A self-cascode of lvt devices (24/0.5 under 192/0.5) reached 8 Ohm, but its 0.4 pF of gate capacitance against the replica's 50 kOhm step string left the shunt loop of the replica's input followers at 52 degrees at ss_cold, -40 C. The cascode is a small native device (2/0.5), which puts almost no capacitance on the gate.
+
+## The follower shunt cut off at ss_cold
+With a 40 uA feed and 40 uA of standing shunt current, the shunt reached 0 uA at code 127 on the negative peak at ss_cold, with 0.105 V of sink margin. The bias current goes as T/R and falls faster at -40 C than the attenuator load, which goes as 1/R. The feed adds nothing to the current that the output can sink, so it was cut to 17 uA and the standing shunt current raised to 48 uA at tt, for 67 uA a follower in all instead of 85.
+
+## The replica's input loop had 57 degrees at its calibrated code
+A fixed-code check at code 64 gave 68 degrees, but at the calibrated code 99 at ss_cold, -40 C the loop of the replica's input followers, whose gates see the step string, had 57.1 degrees. The compensation resistor was raised from 3.2 to 6 kOhm (zero near 26 MHz), which gives 71.6 degrees.
+
+## The sink lost headroom with a small follower
+A 12/0.5 follower needed so much Vgs at ss_cold that the sink margin fell to 0.07 V. The follower is 24/0.5 (Vgs 0.573 V at ss_cold, 0.111 V of sink margin).
