@@ -52,7 +52,7 @@ signoff: sar
 
 # Run each block's shortest bench once at the crossing corners, outside CI
 crossings: setup sar
-	$(PYTHON) scripts/crossings.py
+	$(PYTHON) scripts/crossings.py --record doc/crossings.md
 
 # Estimate the calibration logic's power from the kit's typical liberty
 logic-power:

@@ -2,24 +2,27 @@
 .subckt lpf_follower vdd vss in out drain gate vbn vbp
 
 * follower, lvt in deep n-well with body at source
-* 24/0.5 runs near gm/Id 20 at 17 uA and keeps Vgs under 0.58 V at ss_cold for sink headroom
-Xfollow mid in out out sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+* 36/0.5 runs in weak inversion at 17 uA, so its Vgs is low enough to leave the sink 0.104 V
+* over Vdsat at the negative peak at ss, 1.62 V, -40 C with low R and C; 24/0.5 left 0.088 V.
+* 48/0.5 left 0.115 V, but its larger output node cost the replica's low input follower its
+* shunt-loop margin at ss_cold (57.5 degrees).
+Xfollow mid in out out sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 nf=6 ad=10.44 as=10.44 pd=75.48 ps=75.48
 
 * cascode on the follower drain, gate on the input so that the follower keeps its Vds
 * The drain node's resistance sets the low-frequency output resistance, which the attenuator's
 * code-dependent input admittance turns into gain steps. An lvt cascode big enough to leave the
 * follower any Vds loaded a 50 kOhm gate source into a 52 degree shunt loop, so the cascode is
 * native. It sits in the substrate outside the deep n-well, with body at vss.
-* 2/0.5 runs it dense enough to keep 0.14 V of Vds at ss_cold and leave the follower 0.43 V.
+* 2/0.5 runs it dense enough to keep 0.14 V of Vds at ss_cold and leave the follower about 0.4 V.
 * At ss_cold the drain node falls to the input level, so the cascode goes linear on positive
 * peaks there and the follower falls back to its own output resistance.
 Xcascode drain in mid vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * p-well to deep n-well junction, deep n-well at vdd
-* 8 by 18 um of p-well holds the follower and its tap ring. The junction is its zero-bias
+* 8 by 21 um of p-well holds the follower and its tap ring. The junction is its zero-bias
 * capacitance from the kit's pw2dn figures (0.389 fF/um2, 0.374 fF/um), because the kit's diode
 * subcircuit fails the operating point with its area in um2 and has no capacitance in m2.
-Cwell out vdd 75f
+Cwell out vdd 87f
 
 * drain feed, 17 uA at tt, L 2 for drain-node resistance
 Xfeed drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
@@ -42,10 +45,11 @@ Xsink out sinkgate vss vss sky130_fd_pr__nfet_01v8 w=128 l=2 nf=32 ad=37.12 as=3
 
 * shunt loop compensation
 * 1 pF at the high-impedance drain makes it the dominant pole, 20 to 50 MHz crossover.
-* 6 kOhm in series puts a zero near 25 MHz, under the output pole with a 1 pF load.
-* The replica's input followers see the step string's 50 kOhm at their gates, whose pole
-* sits near the crossover. With 3.2 kOhm they kept 57 degrees at ss_cold, -40 C.
-Xcompres drain compmid vss sky130_fd_pr__res_high_po w=1.41 l=25
+* 7.2 kOhm in series puts a zero near 22 MHz, under the output pole with a 1 pF load.
+* The replica's low input follower, at the step string's lowest level, crosses over lowest.
+* With 3.2 kOhm it kept 57 degrees at ss_cold, -40 C, and with 6 kOhm 64.6 degrees once the
+* follower was 36/0.5; 10 kOhm cost the input buffer's own loops (52 degrees).
+Xcompres drain compmid vss sky130_fd_pr__res_high_po w=1.41 l=30
 Xcomp compmid vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * estimated wire

@@ -109,3 +109,10 @@ A fixed-code check at code 64 gave 68 degrees, but at the calibrated code 99 at 
 
 ## The sink lost headroom with a small follower
 A 12/0.5 follower needed so much Vgs at ss_cold that the sink margin fell to 0.07 V. The follower is 24/0.5 (Vgs 0.573 V at ss_cold, 0.111 V of sink margin).
+
+## The follower sink lost its headroom at a crossing
+At ss, 1.62 V, -40 C with low resistors and capacitors, the sink of the 24/0.5 follower kept only 0.088 V over its Vdsat at the negative output peak, against the 0.1 V of the follower_sink_margin row (`make crossings`, schematic). Low R raises the bias current, which goes as T/R, and with it the sink current and the ladder's load. Three changes were run (`signoff sim` of the follower and stability benches, schematic):
+
+- A 192/2 sink gave 0.101 V only, because the sink runs near weak inversion, where Vdsat hardly falls with width, and its wider mirror lost current, leaving 1.5 uA of shunt current at ss_cold. Not kept.
+- A 48/0.5 follower, whose lower Vgs lifts the output, gave 0.115 V, but its larger output node left the shunt loop of the replica's low input follower, which sits at the step string's lowest level, 57.5 degrees at ss_cold, -40 C. A second step string in parallel, halving the source resistance at that follower's gate, gave 58.0 degrees, so the gate's source was not the cause. Not kept.
+- A 36/0.5 follower gave 0.104 V and 64.6 degrees. Raising the compensation resistor from 6 to 7.2 kOhm gave 67.3 degrees (with the 48/0.5 follower, 8 kOhm left the input buffer's own loops 64.4 degrees, against 90.5 with the first follower, and 10 kOhm left them 52.2). This is the design now.
