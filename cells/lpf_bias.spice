@@ -74,15 +74,17 @@ XRt9 tap8 tap9 vss sky130_fd_pr__res_high_po w=0.69 l=340
 XRt10 tap9 vss vss sky130_fd_pr__res_high_po w=0.69 l=340
 
 * common-mode sense follower
-* A quarter of the filter followers' lvt device and native cascode at a quarter of their feed
-* current, so vcmsense sits one follower Vgs below vcmref at the same Vds. It drives only CMFB
+* A quarter of the filter followers' lvt device (36/0.5) and native cascode at a quarter of
+* their feed current, so vcmsense sits one follower Vgs below vcmref at the same Vds. It must
+* follow the filter follower's width: with 6/0.5 against a 36/0.5 follower the OTA outputs
+* sat 15 mV low and left the 0.85 V start-up window at ss_cold. It drives only CMFB
 * gates, so it needs no shunt loop, and it saves the 67 uA of a whole lpf_follower.
-XMsense sensemid vcmref vcmsense vcmsense sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMsense sensemid vcmref vcmsense vcmsense sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMsensecas vdd vcmref sensemid vss sky130_fd_pr__nfet_03v3_nvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 4.2 uA, the vbn convention device at 1.7/4
 XMsensesink vcmsense vbn vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=4 ad=0.493 as=0.493 pd=3.98 ps=3.98
-* p-well to deep n-well junction of a 6 by 10 um p-well, as in lpf_follower
-Cwell_sense vcmsense vdd 35f
+* p-well to deep n-well junction of a 6 by 13 um p-well, as in lpf_follower
+Cwell_sense vcmsense vdd 44f
 
 * bias current check, 1.25 uA copy against 1.2 MOhm
 XMbc biasok vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

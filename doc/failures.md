@@ -116,3 +116,6 @@ At ss, 1.62 V, -40 C with low resistors and capacitors, the sink of the 24/0.5 f
 - A 192/2 sink gave 0.101 V only, because the sink runs near weak inversion, where Vdsat hardly falls with width, and its wider mirror lost current, leaving 1.5 uA of shunt current at ss_cold. Not kept.
 - A 48/0.5 follower, whose lower Vgs lifts the output, gave 0.115 V, but its larger output node left the shunt loop of the replica's low input follower, which sits at the step string's lowest level, 57.5 degrees at ss_cold, -40 C. A second step string in parallel, halving the source resistance at that follower's gate, gave 58.0 degrees, so the gate's source was not the cause. Not kept.
 - A 36/0.5 follower gave 0.104 V and 64.6 degrees. Raising the compensation resistor from 6 to 7.2 kOhm gave 67.3 degrees (with the 48/0.5 follower, 8 kOhm left the input buffer's own loops 64.4 degrees, against 90.5 with the first follower, and 10 kOhm left them 52.2). This is the design now.
+
+## The OTA outputs left the start-up window at ss_cold after the follower change
+With the filter followers widened to 36/0.5 and the vcmsense follower in lpf_bias left at 6/0.5, the CMFB, which sets the follower outputs equal to vcmsense, put the OTA outputs one Vgs difference low: biquad A's at 0.845 V at ss_cold, under the 0.85 V of the startup bench (`signoff run signoff/lpf.toml`, schematic, startup at ss_cold). The vcmsense follower is now 9/0.5, a quarter of the filter follower at a quarter of its current, which puts biquad A's first integrator at 0.872 V at ss_cold and 1.133 V at ff_hot at the end of the run (`signoff sim signoff/lpf.toml startup`, schematic). At ff_hot that leaves 17 mV below 1.15 V, and at 26.7 us, during calibration, its common mode rises to 1.173 V for about 40 ns, so the startup row reads 26.7 us there against 20. The sense follower takes its current from vbn and the filter followers from vbp, and the first integrator also carries the input's common-mode current, so no width centres every corner; this stays open.
