@@ -1,11 +1,15 @@
 Design review
 =============
 
-This table keeps the faults found in the plan of the filter, before and during the first
-transistor cut, with the case that fails, its severity, the fix and the test or run that
-covers it. Figures name the run that made them; every figure here comes from the schematic.
-Runs named ``signoff sim BENCH`` were made with ``signoff sim signoff/lpf.toml BENCH`` at the
-corner given. A run marked *not yet* has not been made, and the finding stays open. Figures credited to a block bench come from testbenches run while the block was designed; they are not part of the project or of CI.
+This table keeps the faults found in the plan of the filter, before the first transistor
+cut (1 to 10, A and B) and in the review of that cut (11 to 25), with the case that fails,
+its severity, the fix and the test or run that covers it. Every figure here comes from the
+schematic; no layout is drawn yet. A figure credited to ``signoff run`` comes from
+``signoff run signoff/lpf.toml`` as `.ci/run` calls it (2026-12-24, commit df0b171, 23 minutes on 8 cores). A figure credited to
+``signoff sim BENCH --corner C`` comes from ``signoff sim signoff/lpf.toml BENCH --corner C
+--samples 0`` on the same netlists, and one credited to ``make crossings`` from
+doc/crossings.md. A finding whose run shows the fix was not enough stays open and is listed
+in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -21,79 +25,78 @@ corner given. A run marked *not yet* has not been made, and the finding stays op
        which would put the OTA outputs at 1.28 to 1.55 V and starve the output sources at
        ss_cold.
      - blocks the design
-     - The CMFB reference vcmsense is the source of a follower of the same cell (lpf_follower)
-       driven from vcmref, so the OTA output common mode equals vcmref.
-     - ``startup`` at every corner holds every OTA output common mode inside 0.85 to 1.15 V.
-       Every OTA output common mode (the four filter OTAs and the replica's) settles within 3.7 us at tt, 6.3 us at ss_cold and 3.0 us at ff_hot, the worst of the dead start and the en toggle (``signoff run signoff/lpf.toml``, schematic).
+     - The CMFB reference vcmsense is the source of a follower driven from vcmref, scaled
+       from lpf_follower's devices, so the OTA output common mode equals vcmref.
+     - ``startup`` at every corner holds every OTA output common mode (the four filter OTAs
+       and the replica's) inside 0.85 to 1.15 V: settled within 3.6 us at tt and 6.9 us at ss_cold; at ff_hot the common mode of biquad A's first integrator, settled at 1.133 V, crosses 1.15 V for about 40 ns at 26.7 us during calibration, so the startup row reads 26.7 us there and is pending, the worst of the
+       dead start and the en toggle (``signoff run``).
    * - 2
      - A voltage-mode R-2R loads its source by code, so a plain 40 uA follower makes
        alpha A_f(k) step backwards and the SAR land low.
      - misses fc_mismatch
-     - Super source follower (38 Ohm out at tt); switch resistance inside each 2R leg.
-     - Sweep of alpha A_f(k) over 128 codes with a 7.7 kOhm load, in the buffer's block bench
-       (outside CI): steps of 0.44 to 0.85 LSB at tt, 0.46 to 0.78 at ss_cold, 0.36 to 0.98
-       at ff_hot. The sweep in the model bench at every corner is *not yet* built (model_fc
-       is pending).
+     - Super source follower with a native cascode on its drain (8 to 10 Ohm at 100 kHz);
+       switch resistance inside each 2R leg.
+     - ``attenuator`` sweeps alpha A_f(k) over all 128 codes into the first integrator's
+       load at every corner: steps of 0.94 to 1.05 at tt and 0.91 to 1.08 at ff_hot (largest 1.078) LSB (``signoff run``, rows
+       attenuator_step_max and attenuator_step_min).
    * - 3
      - Follower gains differ with their loads, and the replica's are lighter, so the corner
        and gain land low.
      - misses fc and gain
-     - Followers with 38 to 50 Ohm output; the output follower's gain is part of the 10 dB;
-       the replica's attenuators carry dummy loads so that they drive the same conductance
-       (7.8 kOhm) as the first integrator of biquad A.
-     - Follower gain 0.979 to 0.984 over codes and corners (buffer block bench). ``tune`` at
-       every corner: 598.7 kHz and 9.98 dB at tt, 613.9 kHz and 9.94 dB at ss_cold, 595.5 kHz and 9.98 dB at ff_hot (``signoff run signoff/lpf.toml``, schematic).
+     - Followers of 8 to 10 Ohm at 100 kHz; the output follower's gain is part of the
+       10 dB; the replica's attenuators carry dummy loads so that they drive the same
+       conductance as the first integrator of biquad A.
+     - ``follower`` at every corner: gain 0.9948 to 0.9957 into the ladders (row follower_gain).
+       ``tune``: 601.5 kHz and 10.14 dB at tt (code 57), 610.0 kHz and 10.05 dB at ss_cold (code 99), 598.0 kHz and 10.14 dB at ff_hot (code 20) (``signoff run``).
    * - 4
      - Subtracting the attenuator's Ro from each resistor is wrong where one attenuator
        drives two resistors.
      - misses fc and main
      - Each attenuator's resistors are sized as a group, T_k (1 - Ro/T_par), by
-       scripts/size_filter.py with Ro = 4.1 kOhm.
-     - ``python3 -m lpf.benches.calibrated tune --code 59`` run through signoff at tt, outside CI, gives 598.7 kHz and 9.98 dB against 600 kHz and
-       10 dB. The fit of omega0 and Q of each biquad is *not yet* printed.
+       scripts/size_filter.py.
+     - ``tune`` at every corner gives the corner and gain above against 600 kHz and 10 dB.
+       The fit of omega0 and Q of each biquad is not printed; the model that would print it
+       is not built (model_fc is pending).
    * - 5
      - A psrr bench at a fixed code puts the corner at 487 or 766 kHz at the extremes, so the
        ripple reaching the output is off by up to 8 dB.
      - false pass possible
      - ``psrr`` is a command bench that calibrates every corner and sample first.
-     - ``psrr`` with 10 mismatch samples at tt, each calibrated first: 56.1 to 66.9 dB (``signoff run signoff/lpf.toml``, schematic).. The run at ss_cold at the fixed code is *not yet* recorded.
+     - ``psrr`` with 10 mismatch samples at tt, each calibrated first: 59.2 to 69.7 dB
+       (``signoff run``). No run at ss_cold at a fixed code was made.
    * - 6
      - The noise estimate left out R2 of biquad A, biquad B, the OTA noise's 1/alpha and
        the flicker of the sinks.
      - misses noise
-     - 8 pF and 6 pF integrators, every resistor in the budget.
-     - ``noise`` at every corner at 85 C: 91.1 nV/rtHz at tt, 75.1 at ss_cold and 115.3 at ff_hot (``signoff run signoff/lpf.toml``, schematic). The fix was not enough: the recycling
-       folded cascode gives 13 nV/rtHz at 100 kHz (tt) against the 7 nV/rtHz budgeted, most of
-       it from the short recycling mirrors. The row is pending. Each device's share is not
-       printed yet.
+     - 8 pF and 6 pF integrators, every resistor in the budget; see 11.
+     - ``noise`` at every corner at 85 C: 56.8 nV/rtHz at tt, 47.8 at ss_cold and 70.5 at ff_hot, under the 72 aimed at (``signoff run``).
    * - 7
      - Replica OTA and follower offsets reach the comparator times 2/(alpha A_f), 4.7 % of
        tau at 3 sigma.
      - misses fc at 3 sigma
      - Two searches, a positive and a negative step, and the applied code is their mean.
-     - ``tune`` with 10 mismatch samples: codes 59 to 61, corners 597.0 to 605.1 kHz over 10 samples at tt (``signoff run signoff/lpf.toml``, schematic).
+     - ``tune`` with 10 mismatch samples at tt: 596.1 to 611.2 kHz over 10 samples, each search between 42 and 76 (``signoff run``, row fc_mismatch).
    * - 8
      - Inside the integrator the capacitor is feedback, so the loop crosses at 180 to 260 MHz
        with 30 to 40 degrees of margin, hidden by an ota bench with the capacitor to ground.
      - misses stability
-     - 0.65 pF on each OTA output places the crossover at 220 to 250 MHz; the stability bench
-       breaks each loop at the OTA input with its capacitor kept (two injections).
-     - ``stability`` at every corner and both temperatures: integrator loops 60 degrees or more, common-mode loops 58.5 degrees or more; the shunt loops of the two output followers, which carry the 1 pF output loads, have only 52.2 to 57.2 degrees, so the row is pending (``signoff run signoff/lpf.toml``, schematic).
+     - 1.17 pF on each OTA output behind a 1.2 kOhm zero resistor; the stability bench
+       breaks each loop at the integrator's ports with its capacitors kept.
+     - ``stability`` at every corner and both temperatures, at the calibrated code and at
+       the top code of its step: integrator loops 69.2 degrees or more (``signoff run``).
    * - 9
      - The SAR waited 10 us, less than the 20 us start-up row, so a slow start decides the
        MSB on an unsettled replica; re-enabling at full supply was never tested.
      - misses fc and main
      - lpf_sar waits for ready and then 352 cycles; the startup bench toggles en at full
        supply.
-     - ``startup`` (dead start and en toggle): Every OTA output common mode (the four filter OTAs and the replica's) settles within 3.7 us at tt, 6.3 us at ss_cold and 3.0 us at ff_hot, the worst of the dead start and the en toggle (``signoff run signoff/lpf.toml``, schematic).. ``main`` at ss_cold:
-       code 103, 614.5 kHz, cal_done 54.0 us after the start (``signoff run signoff/lpf.toml``, schematic).
+     - ``startup`` (dead start and en toggle) as in 1. ``main`` at every corner: 603.4 kHz at tt (code 58), 609.6 kHz at ss_cold (code 99), 594.6 kHz at ff_hot (code 20), 762 cycles from ready to cal_done
+       (``signoff run``).
    * - 10
      - A plain folded cascode at the current that the loop needs comes to 3.6 mW.
      - misses power
-     - Recycling folded cascode, 247 uA an OTA at tt.
-     - ``main`` at tt: 3.50 mW at tt with calibration finished (``signoff run signoff/lpf.toml``, schematic). Followers draw 80 uA each, not the 60 uA planned, so
-       the margin is small. Each block's current is taken from its block bench (OTA 247 uA,
-       buffer pair 158 uA, bias 118 uA at tt), not printed by ``main``.
+     - Recycling folded cascode whose reference follows the code; 17 uA follower feeds.
+     - ``main`` at tt, calibration finished: 3.229 mW, of which the logic is 0.9 uW (estimate) (``signoff run``).
    * - A
      - Swapping the comparator inputs in the second search keeps the comparator's own offset
        in the mean: it passes when Vs g + Vr + Vc > 0 and then when Vs g - Vr + Vc > 0.
@@ -101,13 +104,143 @@ corner given. A run marked *not yet* has not been made, and the finding stays op
      - The comparator has no input swap. lpf_sar inverts the decision of the second search,
        so both offsets change sign between searches and cancel in the mean.
      - The logic testbench checks the mean of two searches with unequal thresholds in both
-       orders (``sar``). ``tune`` with mismatch samples: codes 59 to 61, corners 597.0 to 605.1 kHz over 10 samples at tt (``signoff run signoff/lpf.toml``, schematic).
+       orders (``sar``, 0 failures). ``comparator`` with 10 mismatch samples at every
+       corner: residual after the two searches at most 0.48 mV (ff_hot), 3 sigma of -0.84 to 0.64 mV; the 3-sigma row is a stretch row and holds (``signoff run``, row
+       comparator_residual).
    * - B
      - The input common mode may sit at 1.1 V while the internal one is 0.90 V, which squeezes
        the input follower and drives 13 uA of common-mode current through the input
        resistors; no bench set the input common mode apart.
      - gain, THD or PSRR may fail in the port range
-     - The input buffer is a super source follower with 40 uA of standing shunt current, and
-       the rows gain_input_cm, thd_input_cm and psrr_input_cm run gain, THD and PSRR with
-       the input at 0.9 and 1.1 V at every corner.
-     - Gain at 0.9 and 1.1 V: 9.92 to 9.99 dB at every corner (row gain_input_cm); THD (row thd_input_cm) -68.5 dBc worst (ss_cold, 1.1 V) and -78.5 to -80.0 dBc elsewhere (``signoff run signoff/lpf.toml``, schematic). PSRR at the shifted input common mode is *not yet* run: without mismatch the differential ripple is zero, and the mismatch run at two levels does not fit the CI time, so the case stays on the pending list.
+     - The input buffer is a super source follower with standing shunt current, and the rows
+       gain_input_cm, thd_input_cm and psrr_input_cm run gain, THD and PSRR with the input
+       at 0.9 and 1.1 V.
+     - Gain at 0.9 and 1.1 V: 9.97 to 10.14 dB at every corner (gain_input_cm); THD -64.95 dBc worst, at ss_cold and 0.9 V (thd_input_cm); PSRR of the 10-sample run at tt at both levels 59.2 dB at worst (psrr_input_cm) (``signoff run``).
+   * - 11
+     - Noise at ff_hot, 85 C, code 22 was 115 nV/rtHz: the OTA of A1 gave 72, two thirds
+       flicker of its 4/0.5 um recycling mirrors; the resistors gave 77.
+     - misses noise
+     - Recycling mirrors of L 0.5 um, each over a 4.6 kOhm source resistor, which cuts
+       their current noise at no current; biquad A scaled for dynamic range (C1 : C2 of
+       0.6 : 1.4, Rin and R3 lowered by 1.2); calibration centred near code 58 at tt. The
+       classic Tow-Thomas form reached 72 nV/rtHz at ff_hot, so the damping resistor stays in
+       the first integrator and the lossless-first form was not used.
+     - ``noise`` prints each contributor group's input-referred share at 100 kHz. At ff_hot,
+       85 C, code 20, against the plan's budget: OTA A1 29.9 (budget 27), OTA A2 6.4 (12), OTAs of biquad B 19.4 (15), R1 and R2 of A 31.1 (30), Rin of A with the input attenuator 27.1 (28), R3 of A 19.5 (20), resistors of B 36.3 (30), followers 14.5 and source 6.3 together 15.8 (12), total 70.5 (66). The resistors of biquad B, R1 and R2 of A and the OTA of A1 are the largest; the largest single devices are the two recycling halves of A1's input pair, 12.4 nV/rtHz each (``signoff run``).
+   * - 12
+     - The clock reached the SAR through a two-threshold bridge, so a time point between
+       them made it unknown and Icarus counted extra edges; cal_done came three cycles
+       early and the replica trim was fitted on such runs.
+     - misses fc and main
+     - A kit clock buffer (sky130_fd_sc_hd__clkbuf_1, as the kit's Verilog model inside the
+       co-simulated logic) bridged at one threshold; the replica trimmed again to 0.953.
+     - main and every calibration run print the clock cycles from ready to cal_done: 762,
+       the design count, at every corner and crossing (rows main_cycles and
+       calibration_cycles, ``signoff run``; doc/crossings.md).
+   * - 13
+     - The shunt loops of the two output followers, with their 1 pF loads, had 52.2 degrees
+       at ff_hot, 85 C, code 127.
+     - misses stability
+     - A 7.2 kOhm res_high_po in series with the 1 pF drain capacitor (zero near 22 MHz).
+     - ``stability``: output follower loops (shunt_b2) 81.0 degrees or more; the worst follower loop of
+       all is the replica's input follower, 66.8 degrees at tt, -40 C (``signoff run``).
+   * - 14
+     - The OTA fell to 27.6 MHz at ss_cold, -40 C (24.9 MHz with kit capacitors), because
+       the bias scales with 1/R.
+     - misses ota_gbw
+     - The OTA reference is scaled by code[6:2] in lpf_bias; ota loads lpf_integrator with
+       the kit's MIM units and resistors as in biquad A.
+     - ``ota`` at every corner and both temperatures: 36.1 and 39.2 MHz at tt, 34.0 and 36.1 at ss_cold, 37.3 and 42.0 at ff_hot (-40 and 85 C), at least the 33 MHz aimed at. At the crossing of slow transistors with low R and C it reads 30.9 MHz (doc/crossings.md), which meets the 30 MHz limit but leaves no 10 % for extraction (``signoff run``).
+   * - 15
+     - Resistors 1 um wide, which the kit does not draw; capacitor units of 31.47 um; no
+       deep n-well junction in the schematic.
+     - blocks the layout
+     - Biquad, replica and follower resistors are strings of the 1.41 x 34.28 um unit with at
+       most one trim segment; MIM units of at most 24 um; a p-well to deep n-well capacitor
+       in each follower. The bias dividers and check resistors, which carry 1 to 5 uA and
+       need up to 3 MOhm, use the kit's 0.69 and 0.35 um widths, a decision kept here.
+     - tests/test_kit_geometry.py fails on any res_high_po in cells/ whose width the kit does
+       not draw and on any MIM side over 30 um, and catches tests/cases/resistor_off_grid.spice
+       (``make unit``). LVS of the drawn integrator is not run yet (layout_lpf_integrator is
+       pending).
+   * - 16
+     - The follower sink (32/4 um) was 70 mV into triode at the negative peak at ff, 1.62 V,
+       85 C.
+     - misses thd at a crossing
+     - Sink 128/2 um and a 36/0.5 um follower, whose lower Vgs lifts the output.
+     - ``follower``: sink margin over Vdsat at the negative peak 0.126 V at ss_cold and 0.104 V at the crossing of slow transistors with low R and C, the least (row
+       follower_sink_margin, ``signoff run`` and ``make crossings``). ``thd``: -85.4 dBc at tt, -65.9 at ss_cold, -89.9 at ff_hot
+       (``signoff run``).
+   * - 17
+     - The stability bench never broke the shunt loops of the input buffer, vcmsense or the
+       replica, nor the replica's loops, and rebuilt the integrator from its parts.
+     - false pass possible
+     - ``stability`` is a command bench that calibrates first, instantiates lpf_integrator
+       and breaks its loops at its ports, and breaks every follower and CMFB loop of the
+       filter, the input buffer and the replica: 24 loops at each code. The vcmsense
+       follower is now a plain follower with no shunt loop, and the bias's only loop is the
+       beta multiplier's positive-feedback loop, whose start-up ``startup`` shows; neither
+       has a loop to break.
+     - ``stability`` prints each loop's margin; worst 66.8 degrees (replica input follower, tt, -40 C), common-mode loops 61.9 degrees (replica CMFB, ss_cold, -40 C)
+       (``signoff run``).
+   * - 18
+     - alpha A_f(k) steps, follower gain and output resistance and comparator offset were
+       shown only by block testbenches outside the project.
+     - false pass possible
+     - Block benches attenuator, follower and comparator in the project, each with rows of
+       its own at every corner.
+     - As in 2, 3, 16 and A; follower output resistance 8.0 to 10.0 Ohm at 100 kHz and 32 to 61 Ohm at 1 MHz (rows follower_rout_100k and
+       follower_rout_1meg, ``signoff run``).
+   * - 19
+     - The power counted neither the logic nor a clock input stage, and the SAR kept
+       clocking after cal_done.
+     - misses power at the margin
+     - Kit clock buffer on clk, the SAR clock gated once cal_done is high, the logic's part
+       estimated from the kit's typical liberty (scripts/logic_power.py) until the flow
+       reports it.
+     - ``main`` at tt prints each block's power: bias 0.092 mW, input buffer 0.242, biquad A 1.446, biquad B 1.447, replica 0.0005 after calibration, logic 0.0009, total 3.229 mW (``signoff run``).
+       ``make logic-power``: 0.88 uW after cal_done, 38.9 uW while calibrating, from the
+       kit's typical liberty at 1.8 V and 16 MHz without wiring or data toggles (estimate).
+   * - 20
+     - The logic bench toggled reset only after the search, checked for unknown outputs twice
+       and had no cycle limit.
+     - false pass possible
+     - en dropped in the middle of either search, outputs checked known on every cycle after
+       reset, a 1000-cycle limit.
+     - ``sar``: 0 failures and 0 unknown outputs (rows sar_bench and sar_reset,
+       ``signoff run``).
+   * - 21
+     - The pending list had no key for the datasheet, the DC-offset loop or the crossing
+       runs, and its stability reason claimed loops that no run measured.
+     - false pass possible
+     - signoff/pending lists every part not built, with true reasons.
+     - Read against this table: it lists the model, the flow of lpf_sar, the drawn
+       integrator, the four planted faults, the datasheet and the DC-offset loop. The
+       crossing runs are recorded in doc/crossings.md, so they are not listed.
+   * - 22
+     - A centre at code 69 put ss_cold at code 114, and one search shifted by offsets could
+       clamp at 127.
+     - misses fc_mismatch and main at ss_cold
+     - Centre near code 58 at tt; the calibration runs print both search results.
+     - Rows search_positive and search_negative (and their mismatch rows) hold each search
+       between 1 and 126: 57, 99 and 20 at tt, ss_cold and ff_hot; 42 to 76 over the 10 samples at tt; 11 to 116 at the crossings (``signoff run``; doc/crossings.md).
+   * - 23
+     - With the OTA reference switched by code[6:4], GBW varied by up to 9 % inside a step.
+     - misses ota_gbw
+     - Reference switched by code[6:2], five binary-weighted copies.
+     - ``ota`` measures at the calibrated code and at the top code of its step: the two agree within 0.01 MHz at every corner, as five switched copies keep Gm within a step
+       (``signoff run``).
+   * - 24
+     - An ota or stability deck at a fixed code cannot see the bias that calibration sets.
+     - false pass possible
+     - ota and stability are command benches that calibrate their own corner first and
+       measure at the code found.
+     - The same runs as 14 and 17; each prints the calibrated code and both searches.
+   * - 25
+     - Steps of alpha A_f(k) up to 1.5 LSB and a 1.0 mV comparator residual put the
+       calibration error at 5.33 % at slow transistors with low R and C at 1.62 V.
+     - misses fc at a crossing
+     - Steps at most 1.1 LSB, the mean rounded half up, a comparator residual of at most
+       0.9 mV at the 0.178 V step.
+     - As in 2 and A; the logic testbench checks the half-up rounding. At the crossings
+       (``make crossings``): steps of 0.90 to 1.09 LSB, comparator residual at most 0.11 mV without mismatch, and the corner after calibration 597.6 to 610.9 kHz at all four crossings.
