@@ -126,7 +126,7 @@ in signoff/pending.
        classic Tow-Thomas form reached 72 nV/rtHz at ff_hot, so the damping resistor stays in
        the first integrator and the lossless-first form was not used.
      - ``noise`` prints each contributor group's input-referred share at 100 kHz. At ff_hot,
-       85 C, code 20, against the plan's budget: OTA A1 29.9 (budget 27), OTA A2 6.4 (12), OTAs of biquad B 19.4 (15), R1 and R2 of A 31.1 (30), Rin of A with the input attenuator 27.1 (28), R3 of A 19.5 (20), resistors of B 36.3 (30), followers 14.5 and source 6.3 together 15.8 (12), total 70.5 (66). The resistors of biquad B, R1 and R2 of A and the OTA of A1 are the largest; the largest single devices are the two recycling halves of A1's input pair, 12.4 nV/rtHz each (``signoff run``).
+       85 C, code 20, against the plan's budget: OTA A1 29.9 (budget 27), OTA A2 6.4 (12), OTAs of biquad B 19.4 (15), R1 and R2 of A 31.1 (30), Rin of A with the input attenuator 27.1 (28), R3 of A 19.5 (20), resistors of B 36.3 (30), followers 14.5 and source 6.3 together 15.8 (12), total 70.5 (66). The resistors of biquad B, R1 and R2 of A and the OTA of A1 are the largest (``signoff run``).
    * - 12
      - The clock reached the SAR through a two-threshold bridge, so a time point between
        them made it unknown and Icarus counted extra edges; cal_done came three cycles
