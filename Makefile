@@ -6,9 +6,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 SAR_VVP := build/sar/lpf_sar.vvp
 KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all setup sar sar-bench demo test unit signoff crossings logic-power gmid attenuator clean
+.PHONY: all setup sar layout layout-png sar-bench demo test unit signoff crossings logic-power gmid attenuator clean
 
-all: sar
+all: sar layout
 
 # Install the Python packages that the benches and tests import
 setup:
@@ -23,6 +23,21 @@ $(SAR_VVP): rtl/lpf_sar.sv rtl/lpf_sar_cosim.sv
 	iverilog -g2012 -Wall -DFUNCTIONAL -DUNIT_DELAY= -s lpf_sar_cosim -o $@ $^ \
 	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
+# Draw the integrator, extract it and merge its fingers for simulation
+layout: build/layout/lpf_integrator.gds build/layout/lpf_integrator.spice
+
+build/layout/lpf_integrator.gds: layout/lpf_integrator.py
+	mkdir -p $(dir $@)
+	$(PYTHON) layout/lpf_integrator.py $@
+
+build/layout/lpf_integrator.spice: build/layout/lpf_integrator.gds scripts/reduce_extraction.py $(wildcard cells/*.spice)
+	$(SIGNOFF) extract signoff/lpf_integrator.toml lpf_integrator
+	$(PYTHON) scripts/reduce_extraction.py build/extracted/lpf_integrator.spice $@
+
+# Picture of the drawn integrator for the documents
+layout-png: build/layout/lpf_integrator.gds
+	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd png=doc/layout.png
+
 # Self-checking logic testbench with its reset test
 sar-bench: build/sar/lpf_sar_tb.vvp
 	vvp -n $<
@@ -32,7 +47,7 @@ build/sar/lpf_sar_tb.vvp: rtl/lpf_sar.sv tests/sar/lpf_sar_tb.sv
 	iverilog -g2012 -Wall -o $@ $^
 
 # Run the whole filter at typical: calibration, then two tones
-demo: setup sar
+demo: setup sar layout
 	$(SIGNOFF) sim signoff/lpf.toml main --corner tt
 
 # Unit tests of the measurement code
@@ -40,9 +55,9 @@ unit: setup
 	$(PYTHON) -m pytest -q tests
 
 # Everything CI runs
-test: unit sar signoff
+test: unit sar layout signoff
 
-signoff: sar
+signoff: sar layout
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
@@ -51,7 +66,7 @@ signoff: sar
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # Run each block's shortest bench once at the crossing corners, outside CI
-crossings: setup sar
+crossings: setup sar layout
 	$(PYTHON) scripts/crossings.py --record doc/crossings.md
 
 # Estimate the calibration logic's power from the kit's typical liberty

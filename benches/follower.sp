@@ -25,6 +25,16 @@ Vinn inn centre dc 0 ac 0.5 180
 Vsupply vdd vbuffer dc 0
 Xdut vbuffer 0 inp inn followp follown attp attn dgnd drainp drainp drainn drainn
 + code0 code1 code2 code3 code4 code5 code6 vbn vbp lpf_buffer
+* the followers' well junctions and the estimated wire that the input buffer's level carries
+Cwellp followp vdd 37f
+Cwelln follown vdd 37f
+Cwp followp 0 55f
+Cwn follown 0 55f
+Cwdgnd dgnd 0 70f
+Cwattp attp 0 20f
+Cwattn attn 0 20f
+Cwdp drainp 0 10f
+Cwdn drainn 0 10f
 Cloadp followp 0 1p
 Cloadn follown 0 1p
 

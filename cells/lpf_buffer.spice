@@ -26,8 +26,6 @@ Xinvp5 codeb5 code5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 Xinvn6 codeb6 code6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xinvp6 codeb6 code6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* estimated wire
-Cw_dgnd dgnd vss 30f
-Cw_followp followp vss 15f
-Cw_follown follown vss 15f
+* Drawn inside lpf_integrator. Where the input buffer and the replica's buffer use this cell
+* undrawn, their level carries the estimated wire and the followers' well junctions.
 .ends lpf_buffer

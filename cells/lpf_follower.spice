@@ -18,11 +18,8 @@ Xfollow mid in out out sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 nf=6 ad=10.44 as=1
 * peaks there and the follower falls back to its own output resistance.
 Xcascode drain in mid vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* p-well to deep n-well junction, deep n-well at vdd
-* 8 by 21 um of p-well holds the follower and its tap ring. The junction is its zero-bias
-* capacitance from the kit's pw2dn figures (0.389 fF/um2, 0.374 fF/um), because the kit's diode
-* subcircuit fails the operating point with its area in um2 and has no capacitance in m2.
-Cwell out vdd 87f
+* The p-well to deep n-well junction on out (37 fF) is carried by the level above, because
+* the extraction of the drawn cell does not produce it.
 
 * drain feed, 17 uA at tt, L 2 for drain-node resistance
 Xfeed drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
@@ -51,10 +48,4 @@ Xsink out sinkgate vss vss sky130_fd_pr__nfet_01v8 w=128 l=2 nf=32 ad=37.12 as=3
 * follower was 36/0.5; 10 kOhm cost the input buffer's own loops (52 degrees).
 Xcompres drain compmid vss sky130_fd_pr__res_high_po w=1.41 l=30
 Xcomp compmid vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-
-* estimated wire
-Cw_drain drain vss 10f
-Cw_mid mid vss 5f
-Cw_out out vss 20f
-Cw_sinkgate sinkgate vss 5f
 .ends lpf_follower

@@ -5,7 +5,7 @@ Xota vdd vss inp inn outp outn cmsense vcmsense vbn vbota lpf_ota
 Xbuffer vdd vss outp outn followp follown attp attn dgnd drainp gatep drainn gaten
 + code0 code1 code2 code3 code4 code5 code6 vbn vbp lpf_buffer
 
-* estimated wire
-Cw_outp outp vss 20f
-Cw_outn outn vss 20f
+* Drawn by layout/lpf_integrator.py. The benches simulate its extraction, which carries the
+* wiring; the p-well to deep n-well junction of each follower is not extracted, so every
+* level that instantiates this cell carries it on followp and follown.
 .ends lpf_integrator

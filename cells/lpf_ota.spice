@@ -86,12 +86,4 @@ XRzn outn zn vss sky130_fd_pr__res_high_po w=1.41 l=4
 Xcxp zp vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 Xcxn zn vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
-* estimated wire
-Cw_outp outp vss 20f
-Cw_outn outn vss 20f
-Cw_fp fp vss 10f
-Cw_fn fn vss 10f
-Cw_dp dp vss 10f
-Cw_dn dn vss 10f
-Cw_tail tail vss 15f
 .ends lpf_ota

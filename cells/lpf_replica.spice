@@ -76,6 +76,18 @@ Xinput vdd vss gatep gaten sourcep sourcen drivep driven sourcedgnd
 + ishuntp ishuntp ishuntn ishuntn
 + code0 code1 code2 code3 code4 code5 code6 lvbn lvbp lpf_buffer
 
+* the replica's input buffer is not drawn: its followers' p-well to deep n-well junctions and
+* its estimated wire, as at the filter input
+Cwell_sourcep sourcep vdd 37f
+Cwell_sourcen sourcen vdd 37f
+Cw_sourcep sourcep vss 55f
+Cw_sourcen sourcen vss 55f
+Cw_sourcedgnd sourcedgnd vss 70f
+Cw_drivep drivep vss 20f
+Cw_driven driven vss 20f
+Cw_ishuntp ishuntp vss 10f
+Cw_ishuntn ishuntn vss 10f
+
 * input resistors and a dummy to load the attenuator as the filter does
 * Values from scripts/size_filter.py --replica-trim 0.953: omega0 tau of 4.08 for a half-step
 * balance after 12 cycles, trimmed because the filter at a given code runs 4.7 % slow of its
@@ -106,6 +118,11 @@ XRdin_t rdin_1 sourcedgnd vss sky130_fd_pr__res_high_po w=1.41 l=14
 Xintegrator vdd vss ap an bp bn outp outn attp attn dgnd dgnd
 + shuntp shuntp shuntn shuntn vcmsense
 + code0 code1 code2 code3 code4 code5 code6 lvbn lvbp lvbota lpf_integrator
+
+* p-well to deep n-well junction of each follower of the drawn integrator, which its
+* extraction does not produce
+Cwell_outp outp vdd 37f
+Cwell_outn outn vdd 37f
 XRfp_1 attp rfp_1 vss sky130_fd_pr__res_high_po w=1.41 l=34.28
 XRfp_2 rfp_1 rfp_2 vss sky130_fd_pr__res_high_po w=1.41 l=34.28
 XRfp_3 rfp_2 rfp_3 vss sky130_fd_pr__res_high_po w=1.41 l=34.28

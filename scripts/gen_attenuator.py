@@ -69,10 +69,7 @@ for j in range(10):
     previous = node
 lines.append("")
 
-lines += ["* estimated wire",
-          "Cw_out out vss 20f",
-          "Cw_in in vss 20f",
-          "Cw_dgnd dgnd vss 20f",
-          ".ends lpf_attenuator", ""]
+# drawn inside lpf_integrator, so the undrawn buffers' levels carry its estimated wire
+lines += [".ends lpf_attenuator", ""]
 open(args.out, "w").write("\n".join(lines))
 print("wrote", args.out)

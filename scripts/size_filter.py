@@ -17,6 +17,9 @@ TRIM_MIN_UM = 2.0
 FF_PER_UM2 = 2.0
 FF_PER_UM = 0.154
 CAP_UNIT_PF = 0.8
+# p-well to deep n-well junction of one follower, from the kit's pw2dn figures (0.389 fF/um2,
+# 0.374 fF/um) at zero bias over the drawn p-well, 5.4 by 11.5 um inside its n-well ring
+WELL_JUNCTION = "37f"
 
 Q_A = 1 / (2 * math.cos(math.pi / 8))
 Q_B = 1 / (2 * math.cos(3 * math.pi / 8))
@@ -135,6 +138,13 @@ def biquad_netlist(name, title, values, units_first, units_second, command):
         "Xsecond vdd vss cp cn dp dn outp outn attp attn sdgnd sdgnd",
         "+ sshuntp sshuntp sshuntn sshuntn vcmsense",
         "+ code0 code1 code2 code3 code4 code5 code6 vbn vbp vbota lpf_integrator",
+        "",
+        "* p-well to deep n-well junction of each follower of the drawn integrators, which their",
+        "* extraction does not produce",
+        "Cwell_firstp firstp vdd %s" % WELL_JUNCTION,
+        "Cwell_firstn firstn vdd %s" % WELL_JUNCTION,
+        "Cwell_outp outp vdd %s" % WELL_JUNCTION,
+        "Cwell_outn outn vdd %s" % WELL_JUNCTION,
         "",
         "* input resistors from the driving attenuator",
     ]

@@ -1,11 +1,15 @@
 """Tests of the noise contributor grouping"""
 import math
+import pathlib
 
 import numpy as np
 import pytest
 
-from lpf.benches.calibrated import device_totals, noise_shares
+from lpf.benches.calibrated import device_totals, integrator_blocks, noise_shares
 from lpf.measure import MeasureError
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 
 
 def vectors(parts):
@@ -54,3 +58,23 @@ def test_noise_shares_refuse_a_missing_point_or_a_wrong_sum():
         noise_shares(plot, 1e5)
     with pytest.raises(MeasureError):
         noise_shares({"frequency": np.array([1e5])}, 1e5)
+
+
+def test_extracted_integrator_devices_go_to_their_blocks():
+    blocks = integrator_blocks(CASES / "integrator_extracted.spice")
+    assert blocks == {"x0": "xota", "x1": "xbuffer.xfollowp", "x2": "xbuffer.xfollown",
+                      "x3": "xbuffer.xattp", "x4": "other"}
+    parts = {
+        "onoise.m.xdut.xbiquad_a.xfirst.x0.msky130_fd_pr__pfet_01v8_lvt": 3e-8,
+        "onoise_r.xdut.xbiquad_b.xsecond.x3.rbody": 4e-8,
+        "onoise.m.xdut.xbiquad_a.xsecond.x2.msky130_fd_pr__nfet_01v8": 2e-8,
+    }
+    shares, _ = noise_shares(vectors(parts), 1e5, blocks)
+    assert shares["ota_a1"] == pytest.approx(1e-8)
+    assert shares["resistors_b"] == pytest.approx(4e-8 / 3)
+    assert shares["followers"] == pytest.approx(2e-8 / 3)
+    assert shares["other"] == 0
+
+
+def test_schematic_integrator_needs_no_blocks():
+    assert integrator_blocks(ROOT / "cells" / "lpf_integrator.spice") == {}

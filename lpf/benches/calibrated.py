@@ -62,6 +62,47 @@ NOISE_GROUPS = [
 ]
 
 
+# a drawn integrator's extraction is flat: its devices are placed in their blocks by the
+# nets that they touch, an inner net (x1/n extracted as x1_n) or a port that one block owns
+BLOCK_NETS = [
+    ("xota", ("xota_",), ("inp", "inn", "cmsense", "vcmsense", "vbota")),
+    ("xbuffer.xfollowp", ("xbuffer_xfollowp_",), ("drainp", "gatep")),
+    ("xbuffer.xfollown", ("xbuffer_xfollown_",), ("drainn", "gaten")),
+    ("xbuffer.xattp", ("xbuffer_xattp_",), ()),
+    ("xbuffer.xattn", ("xbuffer_xattn_",), ()),
+]
+
+
+def integrator_blocks(netlist):
+    """Block of each device of an extracted lpf_integrator, by instance name; empty for the
+    schematic, whose instance names already carry their blocks"""
+    text = pathlib.Path(netlist).read_text().lower()
+    match = re.search(r"^\.subckt lpf_integrator .*?^\.ends", text, re.M | re.S)
+    if not match or "\nxota " in match.group(0):
+        return {}
+    blocks = {}
+    for line in match.group(0).replace("\n+", " ").splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] != "x":
+            continue
+        nets = [field for field in fields[1:] if "=" not in field][:-1]
+        blocks[fields[0]] = "other"
+        for block, prefixes, ports in BLOCK_NETS:
+            if any(net.startswith(prefixes) or net in ports for net in nets):
+                blocks[fields[0]] = block
+                break
+    return blocks
+
+
+def placed(name, blocks):
+    """A noise vector's name with an extracted device's block put in, as in the schematic"""
+    if not blocks:
+        return name
+    return re.sub(r"\.(x(?:first|second|integrator))\.(x\d+)([._])",
+                  lambda m: ".%s.%s.%s%s" % (m.group(1), blocks.get(m.group(2), "other"), m.group(2), m.group(3)),
+                  name)
+
+
 def device_totals(vectors):
     """Names of each device's own noise vector, leaving out its per-source parts"""
     names = {name for name in vectors if name.startswith("onoise")} - {"onoise_spectrum", "onoise_total"}
@@ -74,7 +115,7 @@ def device_totals(vectors):
     return totals
 
 
-def noise_shares(vectors, frequency):
+def noise_shares(vectors, frequency, blocks=None):
     """Input-referred share of each contributor group at one frequency, in V/rtHz"""
     hertz = vectors.get("frequency")
     if hertz is None or "onoise_spectrum" not in vectors or "inoise_spectrum" not in vectors:
@@ -89,7 +130,7 @@ def noise_shares(vectors, frequency):
         share = (vectors[name][index] * referral) ** 2
         total += share
         for group, pattern in NOISE_GROUPS:
-            if re.search(pattern, name):
+            if re.search(pattern, placed(name, blocks or {})):
                 power[group] += share
                 break
     if total <= 0:
@@ -117,7 +158,7 @@ write noise_contributors.raw all
 """
     run(deck, "noise", settings["dir"])
     vectors = read_ascii_raw(pathlib.Path(settings["dir"]) / "noise_contributors.raw")
-    shares, total = noise_shares(vectors, 100e3)
+    shares, total = noise_shares(vectors, 100e3, integrator_blocks(settings["netlist"]))
     for name, value in sorted(shares.items(), key=lambda item: -item[1]):
         print("noise share %-12s %7.2f nV/rtHz" % (name, value * 1e9), file=sys.stderr, flush=True)
     for name, value in shares.items():
