@@ -31,7 +31,7 @@ build/layout/lpf_integrator.gds: layout/lpf_integrator.py
 	$(PYTHON) layout/lpf_integrator.py $@
 
 build/layout/lpf_integrator.spice: build/layout/lpf_integrator.gds scripts/reduce_extraction.py $(wildcard cells/*.spice)
-	$(SIGNOFF) extract signoff/lpf_integrator.toml lpf_integrator
+	$(SIGNOFF) extract signoff/lpf_integrator.toml -D merged= lpf_integrator
 	$(PYTHON) scripts/reduce_extraction.py build/extracted/lpf_integrator.spice $@
 
 # Picture of the drawn integrator for the documents

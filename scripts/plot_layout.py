@@ -28,6 +28,10 @@ while not layers.at_end():
         view.set_layer_properties(layers, props)
     layers.next()
 
+# size the picture to the cell's outline
+box = view.active_cellview().cell.dbbox()
+width = 1400
+height = int(width * box.height() / box.width()) + 40
 view.zoom_fit()
-view.save_image(png, 1200, 700)
+view.save_image(png, width, height)
 print("wrote %s" % png)
