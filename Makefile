@@ -57,11 +57,17 @@ unit: setup
 # Everything CI runs
 test: unit sar layout signoff
 
+# Run every configuration at once, so that one's short tail fills the other's idle cores
 signoff: sar layout
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build/logs; pids=""; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  echo "== started signoff run $$config"; \
+	  $(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -34,6 +34,9 @@ Xdut vdd 0 en clk inp inn outp outn code0 code1 code2 code3 code4 code5 code6 ca
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 
+* KLU factors this transient faster than the default solver
+.options klu
+
 .control
 save v(outp) v(outn) v(sourcep) v(sourcen) v(cal_done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(Vdd) i(v.xdut.xcore.vsupply_bias) i(v.xdut.xcore.vsupply_input) i(v.xdut.xcore.vsupply_biquad_a) i(v.xdut.xcore.vsupply_biquad_b) i(v.xdut.xcore.vsupply_replica)
 tran 20n 79.97u

@@ -26,6 +26,9 @@ Xdut vdd 0 en clk inp inn outp outn code0 code1 code2 code3 code4 code5 code6 ca
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 
+* KLU factors this transient faster than the default solver
+.options klu
+
 .control
 save v(en) v(xdut.xcore.xbiquad_a.bp) v(xdut.xcore.xbiquad_a.bn) v(xdut.xcore.xbiquad_a.dp) v(xdut.xcore.xbiquad_a.dn)
 + v(xdut.xcore.xbiquad_b.bp) v(xdut.xcore.xbiquad_b.bn) v(xdut.xcore.xbiquad_b.dp) v(xdut.xcore.xbiquad_b.dn)

@@ -46,8 +46,8 @@ def test_unknown_swept_parameter_stops():
 
 def test_swept_parameters_come_from_the_rows():
     print("finding the parameters that rows sweep")
-    assert crossings.swept(crossings.CONFIG, "tune") == ["vcm"]
-    assert crossings.swept(crossings.CONFIG, "ota") == []
+    assert crossings.swept("tests/cases/swept_rows.toml", "tune") == ["vcm"]
+    assert crossings.swept("tests/cases/swept_rows.toml", "ota") == []
 
 
 def test_figures_line_is_the_bench_line_only():

@@ -62,10 +62,10 @@ def test_noise_shares_refuse_a_missing_point_or_a_wrong_sum():
 
 def test_extracted_integrator_devices_go_to_their_blocks():
     blocks = integrator_blocks(CASES / "integrator_extracted.spice")
-    assert blocks == {"x0": "xota", "x1": "xbuffer.xfollowp", "x2": "xbuffer.xfollown",
-                      "x3": "xbuffer.xattp", "x4": "other"}
+    assert blocks == {"xm0": "xota", "xm1": "xbuffer.xfollowp", "x2": "xbuffer.xfollown",
+                      "x3": "xbuffer.xattp", "x4": "other", "x5": "xbuffer.xatt"}
     parts = {
-        "onoise.m.xdut.xbiquad_a.xfirst.x0.msky130_fd_pr__pfet_01v8_lvt": 3e-8,
+        "onoise.m.xdut.xbiquad_a.xfirst.xm0.msky130_fd_pr__pfet_01v8_lvt": 3e-8,
         "onoise_r.xdut.xbiquad_b.xsecond.x3.rbody": 4e-8,
         "onoise.m.xdut.xbiquad_a.xsecond.x2.msky130_fd_pr__nfet_01v8": 2e-8,
     }

@@ -20,31 +20,46 @@ Rsn sn inn 1k
 """
 
 
+# the input common mode at either end of its port range, measured after the same calibration,
+# which no input level reaches
+PORT_RANGE = (0.9, 1.1)
+
+
 def input_common_mode():
     return float(os.environ.get("SIGNOFF_VCM", "1.0"))
 
 
-def tune(settings, code):
+def suffix(vcm):
+    return "" if vcm is None else "_%s" % ("%g" % vcm).replace(".", "v")
+
+
+def tune(settings, code, vcm=None):
+    name = "tune" + suffix(vcm)
     deck = preamble(settings, "Response of the core at the calibrated code") + code_sources(code) + \
-        core_instance(input_common_mode()) + DIFFERENTIAL_INPUT + """
+        core_instance(input_common_mode() if vcm is None else vcm) + DIFFERENTIAL_INPUT + """
 .control
 ac dec 100 10k 10meg
 let gain = db(v(outp)-v(outn))
 let hertz = real(frequency)
 set wr_singlescale
 set wr_vecnames
-wrdata tune.txt hertz gain
+wrdata %s.txt hertz gain
 .endc
 .end
-"""
-    run(deck, "tune", settings["dir"])
-    table = read_table(pathlib.Path(settings["dir"]) / "tune.txt", ["hertz", "gain"])
+""" % name
+    run(deck, name, settings["dir"])
+    table = read_table(pathlib.Path(settings["dir"]) / (name + ".txt"), ["hertz", "gain"])
     frequency, gain = table["hertz"], table["gain"]
+    if vcm is not None:
+        return gain[0]
     corner = measure.corner_3db(frequency, gain)
     reject = gain[0] - float(np.interp(math.log(2e6), np.log(frequency), gain))
     figure("fc_khz", corner / 1e3)
     figure("gain_db", gain[0])
     figure("reject_2mhz_db", reject)
+    gains = [tune(settings, code, level) for level in PORT_RANGE]
+    figure("gain_input_cm_low_db", min(gains))
+    figure("gain_input_cm_high_db", max(gains))
 
 
 # contributors grouped as in the noise budget, first match wins
@@ -86,7 +101,8 @@ def integrator_blocks(netlist):
         if not fields or fields[0][0] != "x":
             continue
         nets = [field for field in fields[1:] if "=" not in field][:-1]
-        blocks[fields[0]] = "other"
+        # the ladders' series strings lose their inner names in the match
+        blocks[fields[0]] = "xbuffer.xatt" if "res_high_po" in fields[-2] + fields[-1] else "other"
         for block, prefixes, ports in BLOCK_NETS:
             if any(net.startswith(prefixes) or net in ports for net in nets):
                 blocks[fields[0]] = block
@@ -98,7 +114,7 @@ def placed(name, blocks):
     """A noise vector's name with an extracted device's block put in, as in the schematic"""
     if not blocks:
         return name
-    return re.sub(r"\.(x(?:first|second|integrator))\.(x\d+)([._])",
+    return re.sub(r"\.(x(?:first|second|integrator))\.(x[a-z]*\d+)([._])",
                   lambda m: ".%s.%s.%s%s" % (m.group(1), blocks.get(m.group(2), "other"), m.group(2), m.group(3)),
                   name)
 
@@ -166,34 +182,40 @@ write noise_contributors.raw all
     figure("vn_100khz_nv", total * 1e9)
 
 
-def thd(settings, code):
+def thd(settings, code, vcm=None):
+    name = "thd" + suffix(vcm)
     # 126 mVpp differential input gives 400 mVpp at the output with 10 dB of gain
     amplitude = 0.2 / 10 ** (10 / 20) / 2
     deck = preamble(settings, "Distortion of the core at the calibrated code") + code_sources(code) + \
-        core_instance(input_common_mode()) + f"""
+        core_instance(input_common_mode() if vcm is None else vcm) + f"""
 Vinp sp cm SIN(0 {amplitude:.6f} 100k)
 Vinn sn cm SIN(0 {-amplitude:.6f} 100k)
 Rsp sp inp 1k
 Rsn sn inn 1k
+.options klu
 .control
 save v(outp) v(outn)
 tran 10n 40u
 set wr_singlescale
 set wr_vecnames
-wrdata thd.txt v(outp) v(outn)
+wrdata %s.txt v(outp) v(outn)
 .endc
 .end
-"""
-    run(deck, "thd", settings["dir"])
-    table = read_table(pathlib.Path(settings["dir"]) / "thd.txt", ["time", "v(outp)", "v(outn)"])
+""" % name
+    run(deck, name, settings["dir"])
+    table = read_table(pathlib.Path(settings["dir"]) / (name + ".txt"), ["time", "v(outp)", "v(outn)"])
     value, fundamental = measure.thd(table["time"], table["v(outp)"] - table["v(outn)"], 100e3, 20e-6, 2)
+    if vcm is not None:
+        return value
     figure("thd_dbc", value)
     figure("output_vpp", 2 * fundamental)
+    figure("thd_input_cm_dbc", max(thd(settings, code, level) for level in PORT_RANGE))
 
 
-def psrr(settings, code):
+def psrr(settings, code, vcm=None):
+    name = "psrr" + suffix(vcm)
     deck = preamble(settings, "Supply rejection of the core at the calibrated code") + code_sources(code) + \
-        core_instance(input_common_mode(), source_ac="ac 1") + """
+        core_instance(input_common_mode() if vcm is None else vcm, source_ac="ac 1") + """
 Rsp cm inp 1k
 Rsn cm inn 1k
 .control
@@ -205,13 +227,16 @@ print rejection
 let hertz = real(frequency)
 set wr_singlescale
 set wr_vecnames
-wrdata psrr.txt hertz rejection
+wrdata %s.txt hertz rejection
 .endc
 .end
-"""
-    run(deck, "psrr", settings["dir"])
-    table = read_table(pathlib.Path(settings["dir"]) / "psrr.txt", ["hertz", "rejection"])
+""" % name
+    run(deck, name, settings["dir"])
+    table = read_table(pathlib.Path(settings["dir"]) / (name + ".txt"), ["hertz", "rejection"])
+    if vcm is not None:
+        return float(table["rejection"][0])
     figure("psrr_1mhz_db", float(table["rejection"][0]))
+    figure("psrr_input_cm_db", min(psrr(settings, code, level) for level in PORT_RANGE))
 
 
 BENCHES = {"tune": tune, "noise": noise, "thd": thd, "psrr": psrr}

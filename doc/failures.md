@@ -119,3 +119,15 @@ At ss, 1.62 V, -40 C with low resistors and capacitors, the sink of the 24/0.5 f
 
 ## The OTA outputs left the start-up window at ss_cold after the follower change
 With the filter followers widened to 36/0.5 and the vcmsense follower in lpf_bias left at 6/0.5, the CMFB, which sets the follower outputs equal to vcmsense, put the OTA outputs one Vgs difference low: biquad A's at 0.845 V at ss_cold, under the 0.85 V of the startup bench (`signoff run signoff/lpf.toml`, schematic, startup at ss_cold). The vcmsense follower is now 9/0.5, a quarter of the filter follower at a quarter of its current, which puts biquad A's first integrator at 0.872 V at ss_cold and 1.133 V at ff_hot at the end of the run (`signoff sim signoff/lpf.toml startup`, schematic). At ff_hot that leaves 17 mV below 1.15 V, and at 26.7 us, during calibration, its common mode rises to 1.173 V for about 40 ns, so the startup row reads 26.7 us there against 20. The sense follower takes its current from vbn and the filter followers from vbp, and the first integrator also carries the input's common-mode current, so no width centres every corner; this stays open.
+
+## The first layout primitives broke the kit's rules at small sizes
+The device primitive of layout/lpf_integrator.py first left bus heights and licon rows off the 5 nm grid where a diffusion held five buses or a width such as 5.335 um, so mcons came out 0.165 um tall. At L 0.15 um, neighbouring gate heads on one side stood 0.17 um apart (poly.2 asks 0.21), and at W 0.42 um the strips' li ended 0.15 um from the gate head's li (li.3). Buses and licon rows are now snapped to the grid, neighbouring heads are joined in poly, and a head's li covers only its licon with 0.08 um to spare. The drawn cell passes the kit's KLayout deck and Magic's full rules (`signoff run signoff/lpf_integrator.toml`).
+
+## Every finger of the extraction was a transistor of its own
+Magic extracts each finger as one instance, so the integrator came out as 519 transistors where the schematic has 116, and the ota bench at tt took 4 min 14 s (`signoff sim signoff/lpf.toml ota --corner tt`). scripts/reduce_extraction.py merges the parallel fingers of each device into one instance with nf fingers and their summed junctions, and sums capacitors on the same pair of nets, keeping all 2686 fF of Magic's wiring. The same bench then took 2 min 10 s and gave 33.899 MHz against 33.901 MHz from the unmerged extraction. Side by side, its calibration run took 127 s against 105 s with the schematic integrator. Leaving out every wiring capacitor only brought it from 121 s to 113 s, so the capacitors were kept.
+
+## A planted layout slip stopped the layout script
+The first layout fault planted in the OTA's input array mirrored the strips of its lower row but not its gates. The script then found no room for a riser and stopped, before DRC or LVS could see the slip, and signoff counts a crash as no catch. The fault stays listed as a miss, and a second slip, the recycling mirrors crossed to the wrong folds, is caught by LVS.
+
+## Drawing the sense follower's current from vbp did not move the start-up miss
+The start-up miss at ff_hot was taken to come from the vcmsense follower in lpf_bias, whose sink runs from vbn while the filter followers run from vbp. A sink mirrored from a quarter of the filter's feed (8/2 on vbp into a 2/4 diode) left biquad A's first integrator at 1.131 V during the search against 1.133 V before, and ready at 26.7 us (`signoff sim signoff/lpf.toml startup --corner ff_hot`, schematic). The common mode sits 31 mV above vcmref at ff_hot and 29 mV below it at ss_cold, at the search's codes, so the offset follows the OTA bias through the finite gain of the common-mode loop. The change was not kept.
