@@ -115,12 +115,14 @@ XMg2n ready cmpbad vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.14
 XMg3n ready enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * OTA reference, scaled by code[6:2]
-* A base of 22 units and five binary copies of one unit each step. Every unit is one 0.5/16
+* A base of 24 units and five binary copies of one unit each step. Every unit is one 0.5/16
 * finger, so the copies keep their ratio at every corner, and every branch has the same
 * series switch. A base of 29 would make the reference go exactly as alpha, but the OTA then
-* reaches 19 % more bandwidth at ff_hot, code 14, than at ss_cold, code 103. With 22 the
-* reference rises faster than alpha, which evens the corners out to within 10 %.
-XMota_base obase vbn vss vss sky130_fd_pr__nfet_01v8 w=11 l=16 nf=22 ad=1.595 as=1.74 pd=17.38 ps=18.96
+* reaches 19 % more bandwidth at ff_hot, code 14, than at ss_cold, code 103. A base under 29
+* makes the reference rise faster than alpha, which evens the corners out to within 10 %.
+* With 22 the extracted integrator reached only 29.995 MHz at ss, 1.62 V, -40 C with low
+* R and C, where calibration lands at code 13.
+XMota_base obase vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=16 nf=24 ad=1.74 as=1.885 pd=18.96 ps=20.54
 XMota_c2 oc2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMota_c3 oc3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
 XMota_c4 oc4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74
@@ -132,7 +134,7 @@ XMota_s3 vbota code3 oc3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 XMota_s4 vbota code4 oc4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMota_s5 vbota code5 oc5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMota_s6 vbota code6 oc6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 10.2 uA at tt and code 62, sized with the base for the same OTA currents as before
+* reference diode, 10.2 uA at tt and code 62 with a base of 22 units, 5 % more with 24
 XMota_p vbota vbota vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
 XMota_off vbota en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -14,28 +14,48 @@ The technique follows "Design of Low-Power Low-Area Tunable Active RC Filters" (
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and from one run of `.ci/run` on a clean clone of commit df0b171 (2026-12-24), which calls `make test` and so `signoff run signoff/lpf.toml`; it took 23 minutes on 8 cores. The calibrated benches first run the calibration path and then measure lpf_core at the code that it found. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The verdict of that run is SIGNOFF OPEN: every failing item is on the pending list.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 87ce59e (2026-12-24), which calls `make test` and so `signoff run` on signoff/lpf.toml and signoff/lpf_integrator.toml at once; it took 19 minutes 46 seconds on 8 cores. The integrator is drawn, and every bench that holds it (main, tune, noise, thd, psrr, ota, stability, startup and comparator) simulates its capacitance-only extraction inside a schematic of the rest of the filter. The attenuator and follower benches hold only the schematic of lpf_buffer, and sar is a logic simulation. The calibrated benches first run the calibration path and then measure lpf_core at the code that it found. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The verdict of both configurations is SIGNOFF OPEN: every failing item is on the pending list.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
-|---|---|---|---|---|---|---|
-| Corner of the whole filter after start-up (main) | 570 to 630 kHz | 603.4 (code 58) | 609.6 (code 99) | 594.6 (code 20) | main | met |
-| Corner after calibration (fc) | 570 to 630 kHz | 601.5 (code 57) | 610.0 (code 99) | 598.0 (code 20) | tune | met |
-| Corner, worst of 10 mismatch samples | 570 to 630 kHz | 596.1 to 611.2 | | | tune | met |
-| Passband gain | 9 to 11 dB | 10.14 | 10.05 | 10.14 | tune | met |
-| Attenuation at 2 MHz | at least 38 dB | 42.95 | 42.57 | 43.06 | tune | met |
-| THD at 100 kHz, 400 mVpp out | at most -50 dBc | -85.4 | -65.9 | -89.9 | thd | met |
-| Supply rejection at 1 MHz, worst of 10 samples | at least 40 dB | 59.2 | | | psrr | met |
-| Power, calibration finished | at most 3.6 mW | 3.229 | | | main | met |
-| Start-up, dead start and en toggle | at most 20 us | 3.6 | 6.9 | 26.7 | startup | pending |
-| Input noise at 100 kHz, 85 C | at most 80 nV/rtHz | 56.8 | 47.8 | 70.5 | noise | met |
-| OTA unity-gain bandwidth, -40 and 85 C | at least 30 MHz | 36.1 and 39.2 | 34.0 and 36.1 | 37.3 and 42.0 | ota | met |
-| Phase margin of every loop, -40 and 85 C | at least 60 deg | 66.8 and 69.8 | 67.4 and 67.8 | 72.7 and 70.9 | stability | met |
-| Common-mode loop phase margin, -40 and 85 C | at least 45 deg | 67.5 and 73.8 | 61.9 and 75.7 | 69.7 and 68.8 | stability | met |
-| Logic testbench failures, unknown outputs after reset | 0 | 0 and 0 | | | sar | met |
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Source | Status |
+|---|---|---|---|---|---|---|---|
+| Corner of the whole filter after start-up (main) | 570 to 630 kHz | 603.7 (code 58) | 612.3 (code 100) | 594.3 (code 20) | main | extracted integrator | met |
+| Corner after calibration (fc) | 570 to 630 kHz | 601.9 (code 57) | 612.3 (code 100) | 603.1 (code 21) | tune | extracted integrator | met |
+| Corner, worst of 10 mismatch samples | 570 to 630 kHz | 597.1 to 610.8 | | | tune | extracted integrator | met |
+| Passband gain | 9 to 11 dB | 10.14 | 10.06 | 10.13 | tune | extracted integrator | met |
+| Attenuation at 2 MHz | at least 38 dB | 43.02 | 42.48 | 42.90 | tune | extracted integrator | met |
+| THD at 100 kHz, 400 mVpp out | at most -50 dBc | -82.8 | -65.1 | -85.8 | thd | extracted integrator | met |
+| Supply rejection at 1 MHz, worst of 10 samples | at least 40 dB | 55.3 | | | psrr | extracted integrator | met |
+| Power, calibration finished | at most 3.6 mW | 3.309 | | | main | extracted integrator | met |
+| Start-up, dead start and en toggle | at most 20 us | 3.4 | 5.6 | 26.7 | startup | extracted integrator | pending |
+| Input noise at 100 kHz, 85 C | at most 80 nV/rtHz | 57.0 | 47.9 | 70.3 | noise | extracted integrator | met |
+| OTA unity-gain bandwidth, -40 and 85 C | at least 30 MHz | 33.9 and 37.4 | 32.7 and 34.9 | 34.8 and 39.8 | ota | extracted integrator | met |
+| Phase margin of every loop, -40 and 85 C | at least 60 deg | 68.3 and 68.9 | 66.4 and 67.6 | 72.1 and 69.0 | stability | extracted integrator | met |
+| Common-mode loop phase margin, -40 and 85 C | at least 45 deg | 71.9 and 74.5 | 64.8 and 76.8 | 73.5 and 72.3 | stability | extracted integrator | met |
+| Logic testbench failures, unknown outputs after reset | 0 | 0 and 0 | | | sar | logic | met |
+| Drawn integrator: DRC errors, LVS | 0, match | 0, 216 devices and 27 ports | | | drc, lvs | layout | met |
+| Drawn integrator's OTA bandwidth (its own configuration) | at least 30 MHz | 33.9 and 37.4 | 32.7 and 34.9 | 34.8 and 39.8 | ota | extracted integrator, schematic calibration path | pending |
 
-Power at tt by block, from main: bias 0.092 mW, input buffer 0.242, biquad A 1.446, biquad B 1.447, replica and comparator 0.0005 once off, logic 0.0009 (an estimate from the kit's typical liberty, scripts/logic_power.py, until the logic's flow reports power), 3.229 mW in all. Start-up misses at ff_hot: the common mode of biquad A's first integrator settles at 1.133 V and crosses the bench's 1.15 V bound for about 40 ns during calibration.
+Power at tt by block, from main: bias 0.092 mW, input buffer 0.237, biquad A 1.491, biquad B 1.487, replica and comparator 0.0006 once off, logic 0.0009 (an estimate from the kit's typical liberty, scripts/logic_power.py, until the logic's flow reports power), 3.309 mW in all. Start-up misses at ff_hot: the common mode of biquad A's first integrator sits 31 mV above vcmref during the search and crosses the bench's 1.15 V bound for about 40 ns at 26.7 us. The noise's largest contributors at 85 C are the resistors of biquad B (36.0 nV/rtHz at ff_hot, 29.7 at tt, 24.9 at ss_cold), R1 and R2 of biquad A (30.9, 25.4, 21.3) and, at ff_hot, the OTA of A's first integrator (30.1); at tt and ss_cold the third is biquad A's input resistor with the input attenuator (22.2, 18.6). The worst loop is the shunt loop of the replica's input follower (66.4 degrees at ss_cold, -40 C), the worst common-mode loop the replica's (64.8 degrees, same corner); the output followers keep 73.8 degrees and the integrator loops 68.9 or more. The OTA row of signoff/lpf_integrator.toml is pending because its bench calibrates through the undrawn bias, replica input buffer and comparator, so signoff holds it to their schematics; its figures are those of the ota row above.
 
-The project's own rows hold at every corner in the same run: gain and THD with the input common mode at 0.9 and 1.1 V (9.97 to 10.14 dB, -64.95 dBc at worst), PSRR at both levels (59.2 dB at worst of 10 samples), 762 clock cycles from ready to cal_done in main and in every calibration, both search results between 1 and 126 (20 to 99, and 42 to 76 over the mismatch samples), the comparator residual after the two searches (at most 0.48 mV over 10 samples at each corner, against 0.9), the steps of alpha A_f(k) over all 128 codes (0.91 to 1.08 LSB, against 1.1), and the follower's gain (0.9948 at least), output resistance (10.0 Ohm at 100 kHz and 61 Ohm at 1 MHz at worst), sink margin (0.126 V at least) and current (66.9 uA at tt). The 10-sample rows of the filter run at tt only. The crossing corners (1.62 V with mixed process, resistor and capacitor corners) are run by `make crossings` outside CI and recorded in doc/crossings.md; all 20 runs met their rows there.
+The project's own rows hold at every corner in the same run: gain and THD with the input common mode at 0.9 and 1.1 V (9.98 to 10.14 dB, -64.3 dBc at worst), PSRR at both levels (55.2 dB at worst of 10 samples), 762 clock cycles from ready to cal_done in main and in every calibration, both search results between 1 and 126 (20 to 100, and 41 to 76 over the mismatch samples), the comparator residual after the two searches (at most 0.55 mV over 10 samples at each corner, against 0.9), the steps of alpha A_f(k) over all 128 codes (0.91 to 1.08 LSB, against 1.1), and the follower's gain (0.9948 at least), output resistance (9.9 Ohm at 100 kHz and 61 Ohm at 1 MHz at worst), sink margin (0.126 V at least) and current (66.9 uA at tt). The 10-sample rows of the filter run at tt only. The crossing corners (1.62 V with mixed process, resistor and capacitor corners) are run by `make crossings` outside CI and recorded, on the schematic, in doc/crossings.md.
+
+## Layout
+
+![The drawn integrator](doc/layout.png)
+
+One integrator is drawn, by the gdstk script layout/lpf_integrator.py (`make layout`, which writes build/layout/lpf_integrator.gds). It holds the OTA with its common-mode feedback and output capacitors, the two super source followers and the two attenuators with the code inverters, in one row from left to right: the positive follower, the OTA, the negative follower (mirrored) and the attenuators. Every port reaches a third-metal track of the channel along the top, where it is labelled. The cell is 328.8 by 105.8 um (0.035 mm2, against 0.04 budgeted).
+
+| Block | Matching drawn |
+|---|---|
+| OTA input pair | the four input devices (the folding and recycling halves of each side) split in halves over two rows, the lower row mirrored, so that inp and inn share one centroid; two dummy fingers at each row end |
+| Recycling mirrors | each mirror's diode fingers between two halves of its output, the two mirrors side by side, dummies at the ends; the eight source resistors in one array, the sides mirrored, with a dummy at each end |
+| OTA pairs | output sources, cascodes, correction sinks and the sense pair interdigitated (ABBA), the sense pair in its own n-well on cmtail |
+| Followers | each follower device alone in its own deep n-well with its p-tap ring on the output; the sink's diode centred between two halves of the sink, and the sink reference between two halves of the feed, with dummies |
+| Attenuators | one array of 86 upright 1.41 um res_high_po segments, every resistor of the positive ladder beside its negative counterpart, a dummy at each end; each bit's four switches on one diffusion beside its leg resistors, dummies at the row ends |
+
+Every NMOS group sits in a p-tap ring on vss and every PMOS group in an n-tap ring on vdd. The cell has no DRC error in the kit's KLayout deck or Magic's full rules, and LVS matches 216 devices and 27 ports (`signoff run signoff/lpf_integrator.toml`). Magic's capacitance-only extraction gives 2686 fF of wiring. It extracts each finger as a transistor of its own, so scripts/reduce_extraction.py merges the fingers of each device into one instance (519 transistors into 116, with 32 shorted dummies dropped), which the benches simulate; the merged netlist keeps all of the wiring capacitance and matches the schematic. The p-well to deep n-well junction of each follower (37 fF over its 5.4 by 11.5 um p-well) is not extracted, so the levels that instantiate lpf_integrator or lpf_buffer carry it.
+
+Every bench that holds lpf_integrator simulates this extraction. The input buffer, the replica's input buffer, lpf_bias, lpf_comparator and the biquads' resistors and capacitors stay schematic, with estimated wire loads at their levels.
 
 ## Ports
 
@@ -63,19 +83,20 @@ The OTA reference in lpf_bias is scaled by code[6:2], five binary-weighted copie
 
 | Path | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a file: the leaf cells lpf_ota, lpf_follower, lpf_attenuator, lpf_buffer, lpf_integrator, lpf_bias, lpf_comparator, and the levels lpf_biquad_a, lpf_biquad_b (written by scripts/size_filter.py), lpf_replica, lpf_core, lpf_logic, lpf_top |
+| cells/ | one hand-written SPICE subcircuit a file: the leaf cells lpf_ota, lpf_follower, lpf_attenuator (written by scripts/gen_attenuator.py), lpf_buffer, lpf_integrator, lpf_bias, lpf_comparator, and the levels lpf_biquad_a, lpf_biquad_b (written by scripts/size_filter.py), lpf_replica, lpf_core, lpf_logic, lpf_top |
+| layout/ | lpf_integrator.py, the gdstk script that draws the integrator |
 | rtl/ | lpf_sar in SystemVerilog, and the wrapper that ngspice co-simulates through d_cosim with Icarus |
 | benches/ | plain ngspice decks: main (the whole filter), startup, attenuator (alpha A_f(k) over all 128 codes), follower |
 | lpf/ | measurement code and the command benches: tune, noise, thd and psrr (each calibrates its corner first), ota, stability and comparator |
-| tests/ | unit tests of the measurement code and scripts, the kit-geometry test of cells/, and the logic testbench in tests/sar |
-| scripts/ | gm/Id tables of the kit devices, the resistor sizing of the biquads and replica, the attenuator generator, the logic power estimate and the crossing runs |
+| tests/ | unit tests of the measurement code and scripts, the kit-geometry test of cells/, the logic testbench in tests/sar, and the planted faults in tests/faults |
+| scripts/ | gm/Id tables of the kit devices, the resistor sizing of the biquads and replica, the attenuator generator, the logic power estimate, the crossing runs, the merging of the extraction's fingers and the picture of the layout (`make layout-png`, run inside KLayout) |
 | crossings/ | the crossing corners, run by `make crossings` outside CI; results in doc/crossings.md |
-| signoff/ | lpf.toml, the unchanged copy of the specification's limits, and the pending list |
-| doc/ | design review table, crossing runs and the design failures met so far |
+| signoff/ | lpf.toml (every row), lpf_integrator.toml (the drawn integrator: DRC, LVS, extraction and the layout faults), the unchanged copy of the specification's limits, and the pending list |
+| doc/ | design review table, crossing runs, the design failures met so far and the picture of the layout |
 
 ## Using it
 
-The project needs ngspice with its d_cosim code model and Icarus (ivlng), Icarus Verilog, Yosys (for the logic power estimate), the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list in signoff/pending.
+The project needs ngspice with its d_cosim code model and Icarus (ivlng), Icarus Verilog, Yosys (for the logic power estimate), Magic, Netgen and KLayout (which signoff runs on the layout), the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy, gdstk and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list in signoff/pending.
 
 Run the whole filter at typical (start-up, both searches, then tones at 100 kHz and 600 kHz) and print its code, corner, gain and power:
 
@@ -83,13 +104,13 @@ Run the whole filter at typical (start-up, both searches, then tones at 100 kHz 
 make demo
 ```
 
-Pass the tests (unit tests, the logic testbench, and `signoff run` on every configuration in signoff/, then the pending list):
+Pass the tests (unit tests, the logic testbench, the layout and its extraction, and `signoff run` on every configuration in signoff/, then the pending list):
 
 ```
 make test
 ```
 
-Both commands install the Python packages they import and build the logic from source first. `make test` took 23 minutes on 8 cores in the run above, within the 25 minutes aimed at.
+Both commands install the Python packages they import and build the logic and the layout from source first. `make test` took 19 minutes 46 seconds on 8 cores in the run above, within the 25 minutes aimed at.
 
 ## What is not done yet
 
