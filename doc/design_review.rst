@@ -3,13 +3,15 @@ Design review
 
 This table keeps the faults found in the plan of the filter, before the first transistor
 cut (1 to 10, A and B) and in the review of that cut (11 to 25), with the case that fails,
-its severity, the fix and the test or run that covers it. Every figure here comes from the
-schematic; no layout is drawn yet. A figure credited to ``signoff run`` comes from
-``signoff run signoff/lpf.toml`` as `.ci/run` calls it (2026-12-24, commit df0b171, 23 minutes on 8 cores). A figure credited to
-``signoff sim BENCH --corner C`` comes from ``signoff sim signoff/lpf.toml BENCH --corner C
---samples 0`` on the same netlists, and one credited to ``make crossings`` from
-doc/crossings.md. A finding whose run shows the fix was not enough stays open and is listed
-in signoff/pending.
+its severity, the fix and the test or run that covers it. The integrator is drawn, and every
+bench that holds it simulates its capacitance-only extraction inside the schematic of the rest
+of the filter; the attenuator and follower benches hold only schematics. A figure credited to
+``signoff run`` comes from ``signoff run signoff/lpf.toml`` or
+``signoff run signoff/lpf_integrator.toml`` as `.ci/run` calls them (2026-12-24, commit
+728691a, 18 minutes 52 seconds on 8 cores). A figure credited to ``signoff sim BENCH --corner
+C`` comes from ``signoff sim signoff/lpf.toml BENCH --corner C --samples 0`` on the same
+netlists, and one credited to ``make crossings`` from doc/crossings.md. A finding whose run
+shows the fix was not enough stays open and is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +30,7 @@ in signoff/pending.
      - The CMFB reference vcmsense is the source of a follower driven from vcmref, scaled
        from lpf_follower's devices, so the OTA output common mode equals vcmref.
      - ``startup`` at every corner holds every OTA output common mode (the four filter OTAs
-       and the replica's) inside 0.85 to 1.15 V: settled within 3.6 us at tt and 6.9 us at ss_cold; at ff_hot the common mode of biquad A's first integrator, settled at 1.133 V, crosses 1.15 V for about 40 ns at 26.7 us during calibration, so the startup row reads 26.7 us there and is pending, the worst of the
+       and the replica's) inside 0.85 to 1.15 V: settled within 3.4 us at tt and 5.6 us at ss_cold; at ff_hot the common mode of biquad A's first integrator, about 31 mV above vcmref during the search, crosses 1.15 V for about 40 ns at 26.7 us, so the startup row reads 26.7 us there and is pending after two attempts, the worst of the
        dead start and the en toggle (``signoff run``).
    * - 2
      - A voltage-mode R-2R loads its source by code, so a plain 40 uA follower makes
@@ -37,7 +39,7 @@ in signoff/pending.
      - Super source follower with a native cascode on its drain (8 to 10 Ohm at 100 kHz);
        switch resistance inside each 2R leg.
      - ``attenuator`` sweeps alpha A_f(k) over all 128 codes into the first integrator's
-       load at every corner: steps of 0.94 to 1.05 at tt and 0.91 to 1.08 at ff_hot (largest 1.078) LSB (``signoff run``, rows
+       load at every corner: steps of 0.94 to 1.05 at tt and 0.91 to 1.08 at ff_hot (largest 1.078) LSB (``signoff run``, schematic buffer, rows
        attenuator_step_max and attenuator_step_min).
    * - 3
      - Follower gains differ with their loads, and the replica's are lighter, so the corner
@@ -47,7 +49,7 @@ in signoff/pending.
        10 dB; the replica's attenuators carry dummy loads so that they drive the same
        conductance as the first integrator of biquad A.
      - ``follower`` at every corner: gain 0.9948 to 0.9957 into the ladders (row follower_gain).
-       ``tune``: 601.5 kHz and 10.14 dB at tt (code 57), 610.0 kHz and 10.05 dB at ss_cold (code 99), 598.0 kHz and 10.14 dB at ff_hot (code 20) (``signoff run``).
+       ``tune``: 605.4 kHz and 10.14 dB at tt (code 58), 612.2 kHz and 10.06 dB at ss_cold (code 100), 598.3 kHz and 10.14 dB at ff_hot (code 20) (``signoff run``).
    * - 4
      - Subtracting the attenuator's Ro from each resistor is wrong where one attenuator
        drives two resistors.
@@ -62,20 +64,20 @@ in signoff/pending.
        ripple reaching the output is off by up to 8 dB.
      - false pass possible
      - ``psrr`` is a command bench that calibrates every corner and sample first.
-     - ``psrr`` with 10 mismatch samples at tt, each calibrated first: 59.2 to 69.7 dB
+     - ``psrr`` with 10 mismatch samples at tt, each calibrated first: 55.4 to 73.6 dB
        (``signoff run``). No run at ss_cold at a fixed code was made.
    * - 6
      - The noise estimate left out R2 of biquad A, biquad B, the OTA noise's 1/alpha and
        the flicker of the sinks.
      - misses noise
      - 8 pF and 6 pF integrators, every resistor in the budget; see 11.
-     - ``noise`` at every corner at 85 C: 56.8 nV/rtHz at tt, 47.8 at ss_cold and 70.5 at ff_hot, under the 72 aimed at (``signoff run``).
+     - ``noise`` at every corner at 85 C: 56.8 nV/rtHz at tt, 47.7 at ss_cold and 70.2 at ff_hot, under the 72 aimed at (``signoff run``).
    * - 7
      - Replica OTA and follower offsets reach the comparator times 2/(alpha A_f), 4.7 % of
        tau at 3 sigma.
      - misses fc at 3 sigma
      - Two searches, a positive and a negative step, and the applied code is their mean.
-     - ``tune`` with 10 mismatch samples at tt: 596.1 to 611.2 kHz over 10 samples, each search between 42 and 76 (``signoff run``, row fc_mismatch).
+     - ``tune`` with 10 mismatch samples at tt: 597.2 to 613.9 kHz over 10 samples, each search between 40 and 76 (``signoff run``, row fc_mismatch).
    * - 8
      - Inside the integrator the capacitor is feedback, so the loop crosses at 180 to 260 MHz
        with 30 to 40 degrees of margin, hidden by an ota bench with the capacitor to ground.
@@ -83,20 +85,20 @@ in signoff/pending.
      - 1.17 pF on each OTA output behind a 1.2 kOhm zero resistor; the stability bench
        breaks each loop at the integrator's ports with its capacitors kept.
      - ``stability`` at every corner and both temperatures, at the calibrated code and at
-       the top code of its step: integrator loops 69.2 degrees or more (``signoff run``).
+       the top code of its step: integrator loops 68.5 degrees or more (``signoff run``).
    * - 9
      - The SAR waited 10 us, less than the 20 us start-up row, so a slow start decides the
        MSB on an unsettled replica; re-enabling at full supply was never tested.
      - misses fc and main
      - lpf_sar waits for ready and then 352 cycles; the startup bench toggles en at full
        supply.
-     - ``startup`` (dead start and en toggle) as in 1. ``main`` at every corner: 603.4 kHz at tt (code 58), 609.6 kHz at ss_cold (code 99), 594.6 kHz at ff_hot (code 20), 762 cycles from ready to cal_done
+     - ``startup`` (dead start and en toggle) as in 1. ``main`` at every corner: 599.4 kHz at tt (code 57), 612.2 kHz at ss_cold (code 100), 594.9 kHz at ff_hot (code 20), 762 cycles from ready to cal_done
        (``signoff run``).
    * - 10
      - A plain folded cascode at the current that the loop needs comes to 3.6 mW.
      - misses power
      - Recycling folded cascode whose reference follows the code; 17 uA follower feeds.
-     - ``main`` at tt, calibration finished: 3.229 mW, of which the logic is 0.9 uW (estimate) (``signoff run``).
+     - ``main`` at tt, calibration finished: 3.414 mW, of which the logic is 0.9 uW (estimate) (``signoff run``).
    * - A
      - Swapping the comparator inputs in the second search keeps the comparator's own offset
        in the mean: it passes when Vs g + Vr + Vc > 0 and then when Vs g - Vr + Vc > 0.
@@ -105,7 +107,7 @@ in signoff/pending.
        so both offsets change sign between searches and cancel in the mean.
      - The logic testbench checks the mean of two searches with unequal thresholds in both
        orders (``sar``, 0 failures). ``comparator`` with 10 mismatch samples at every
-       corner: residual after the two searches at most 0.48 mV (ff_hot), 3 sigma of -0.84 to 0.64 mV; the 3-sigma row is a stretch row and holds (``signoff run``, row
+       corner: residual after the two searches at most 0.42 mV (ss_cold), 3 sigma of -0.69 to 0.74 mV; the 3-sigma row is a stretch row and holds (``signoff run``, row
        comparator_residual).
    * - B
      - The input common mode may sit at 1.1 V while the internal one is 0.90 V, which squeezes
@@ -115,7 +117,7 @@ in signoff/pending.
      - The input buffer is a super source follower with standing shunt current, and the rows
        gain_input_cm, thd_input_cm and psrr_input_cm run gain, THD and PSRR with the input
        at 0.9 and 1.1 V.
-     - Gain at 0.9 and 1.1 V: 9.97 to 10.14 dB at every corner (gain_input_cm); THD -64.95 dBc worst, at ss_cold and 0.9 V (thd_input_cm); PSRR of the 10-sample run at tt at both levels 59.2 dB at worst (psrr_input_cm) (``signoff run``).
+     - Each run measures both input levels after its one calibration. Gain at 0.9 and 1.1 V: 9.98 to 10.14 dB at every corner (gain_input_cm, gain_input_cm_high); THD -64.4 dBc worst, at ss_cold (thd_input_cm); PSRR of the 10-sample run at tt at both levels 55.4 dB at worst (psrr_input_cm) (``signoff run``).
    * - 11
      - Noise at ff_hot, 85 C, code 22 was 115 nV/rtHz: the OTA of A1 gave 72, two thirds
        flicker of its 4/0.5 um recycling mirrors; the resistors gave 77.
@@ -126,7 +128,7 @@ in signoff/pending.
        classic Tow-Thomas form reached 72 nV/rtHz at ff_hot, so the damping resistor stays in
        the first integrator and the lossless-first form was not used.
      - ``noise`` prints each contributor group's input-referred share at 100 kHz. At ff_hot,
-       85 C, code 20, against the plan's budget: OTA A1 29.9 (budget 27), OTA A2 6.4 (12), OTAs of biquad B 19.4 (15), R1 and R2 of A 31.1 (30), Rin of A with the input attenuator 27.1 (28), R3 of A 19.5 (20), resistors of B 36.3 (30), followers 14.5 and source 6.3 together 15.8 (12), total 70.5 (66). The resistors of biquad B, R1 and R2 of A and the OTA of A1 are the largest (``signoff run``).
+       85 C, code 20, against the plan's budget: OTA A1 29.5 (budget 27), OTA A2 6.4 (12), OTAs of biquad B 19.2 (15), R1 and R2 of A 31.1 (30), Rin of A with the input attenuator 27.1 (28), R3 of A 19.5 (20), resistors of B 36.3 (30), followers 14.5 and source 6.3 together 15.8 (12), total 70.2 (66). The resistors of biquad B, R1 and R2 of A and the OTA of A1 are the largest (``signoff run``). The extracted integrator's devices are placed in their groups by the nets that they touch.
    * - 12
      - The clock reached the SAR through a two-threshold bridge, so a time point between
        them made it unknown and Icarus counted extra edges; cal_done came three cycles
@@ -142,15 +144,19 @@ in signoff/pending.
        at ff_hot, 85 C, code 127.
      - misses stability
      - A 7.2 kOhm res_high_po in series with the 1 pF drain capacitor (zero near 22 MHz).
-     - ``stability``: output follower loops (shunt_b2) 81.0 degrees or more; the worst follower loop of
-       all is the replica's input follower, 66.8 degrees at tt, -40 C (``signoff run``).
+     - ``stability``: output follower loops (shunt_b2) 73.8 degrees or more; the worst follower loop of
+       all is the replica's input follower, 66.3 degrees at ss_cold, -40 C (``signoff run``). At
+       the crossing of slow transistors with low R and C, -40 C, that loop had 58.3 degrees
+       with the OTA reference base of 22 units and again with 24 (``signoff sim
+       crossings/lpf_crossings.toml stability --corner ss_low_rc_cold --at temp=-40``), which
+       stays listed in signoff/pending.
    * - 14
      - The OTA fell to 27.6 MHz at ss_cold, -40 C (24.9 MHz with kit capacitors), because
        the bias scales with 1/R.
      - misses ota_gbw
      - The OTA reference is scaled by code[6:2] in lpf_bias; ota loads lpf_integrator with
        the kit's MIM units and resistors as in biquad A.
-     - ``ota`` at every corner and both temperatures: 36.1 and 39.2 MHz at tt, 34.0 and 36.1 at ss_cold, 37.3 and 42.0 at ff_hot (-40 and 85 C), at least the 33 MHz aimed at. At the crossing of slow transistors with low R and C it reads 30.9 MHz (doc/crossings.md), which meets the 30 MHz limit but leaves no 10 % for extraction (``signoff run``).
+     - ``ota`` at every corner and both temperatures on the extracted integrator: 35.7 and 39.1 MHz at tt, 34.0 and 35.9 at ss_cold, 37.5 and 42.3 at ff_hot (-40 and 85 C) (``signoff run``). The schematic gave 34.0 MHz at ss_cold, -40 C with a reference base of 22 units, the extraction 32.7, and 29.995 at the crossing of slow transistors with low R and C; with a base of 24 units that crossing reads 32.3 MHz (doc/crossings.md).
    * - 15
      - Resistors 1 um wide, which the kit does not draw; capacitor units of 31.47 um; no
        deep n-well junction in the schematic.
@@ -161,15 +167,18 @@ in signoff/pending.
        need up to 3 MOhm, use the kit's 0.69 and 0.35 um widths, a decision kept here.
      - tests/test_kit_geometry.py fails on any res_high_po in cells/ whose width the kit does
        not draw and on any MIM side over 30 um, and catches tests/cases/resistor_off_grid.spice
-       (``make unit``). LVS of the drawn integrator is not run yet (layout_lpf_integrator is
-       pending).
+       (``make unit``). The drawn integrator's resistors and MIM units pass LVS against
+       these widths: 216 devices and 27 ports match, with no DRC error (``signoff run``,
+       signoff/lpf_integrator.toml). The extraction does not produce the p-well to deep n-well
+       junction, so the levels above carry 37 fF a follower, from the drawn 5.4 by 11.5 um
+       p-well.
    * - 16
      - The follower sink (32/4 um) was 70 mV into triode at the negative peak at ff, 1.62 V,
        85 C.
      - misses thd at a crossing
      - Sink 128/2 um and a 36/0.5 um follower, whose lower Vgs lifts the output.
      - ``follower``: sink margin over Vdsat at the negative peak 0.126 V at ss_cold and 0.104 V at the crossing of slow transistors with low R and C, the least (row
-       follower_sink_margin, ``signoff run`` and ``make crossings``). ``thd``: -85.4 dBc at tt, -65.9 at ss_cold, -89.9 at ff_hot
+       follower_sink_margin, ``signoff run`` and ``make crossings``). ``thd``: -83.6 dBc at tt, -65.1 at ss_cold, -88.6 at ff_hot
        (``signoff run``).
    * - 17
      - The stability bench never broke the shunt loops of the input buffer, vcmsense or the
@@ -181,7 +190,7 @@ in signoff/pending.
        follower is now a plain follower with no shunt loop, and the bias's only loop is the
        beta multiplier's positive-feedback loop, whose start-up ``startup`` shows; neither
        has a loop to break.
-     - ``stability`` prints each loop's margin; worst 66.8 degrees (replica input follower, tt, -40 C), common-mode loops 61.9 degrees (replica CMFB, ss_cold, -40 C)
+     - ``stability`` prints each loop's margin; worst 66.3 degrees (replica input follower, ss_cold, -40 C), common-mode loops 64.4 degrees (replica CMFB, ss_cold, -40 C)
        (``signoff run``).
    * - 18
      - alpha A_f(k) steps, follower gain and output resistance and comparator offset were
@@ -198,7 +207,7 @@ in signoff/pending.
      - Kit clock buffer on clk, the SAR clock gated once cal_done is high, the logic's part
        estimated from the kit's typical liberty (scripts/logic_power.py) until the flow
        reports it.
-     - ``main`` at tt prints each block's power: bias 0.092 mW, input buffer 0.242, biquad A 1.446, biquad B 1.447, replica 0.0005 after calibration, logic 0.0009, total 3.229 mW (``signoff run``).
+     - ``main`` at tt prints each block's power: bias 0.093 mW, input buffer 0.237, biquad A 1.543, biquad B 1.540, replica 0.0006 after calibration, logic 0.0009, total 3.414 mW (``signoff run``).
        ``make logic-power``: 0.88 uW after cal_done, 38.9 uW while calibrating, from the
        kit's typical liberty at 1.8 V and 16 MHz without wiring or data toggles (estimate).
    * - 20
@@ -214,21 +223,23 @@ in signoff/pending.
        runs, and its stability reason claimed loops that no run measured.
      - false pass possible
      - signoff/pending lists every part not built, with true reasons.
-     - Read against this table: it lists the model, the flow of lpf_sar, the drawn
-       integrator, the four planted faults, the datasheet and the DC-offset loop. The
-       crossing runs are recorded in doc/crossings.md, so they are not listed.
+     - Read against this table: it lists the start-up row, the model, the flow of lpf_sar,
+       the two faults not built (model and logic), the layout fault that stops the layout
+       script, the OTA row of the drawn integrator's own configuration, the replica follower's
+       loop at a crossing, the datasheet and the DC-offset loop. The crossing runs are
+       recorded in doc/crossings.md.
    * - 22
      - A centre at code 69 put ss_cold at code 114, and one search shifted by offsets could
        clamp at 127.
      - misses fc_mismatch and main at ss_cold
      - Centre near code 58 at tt; the calibration runs print both search results.
      - Rows search_positive and search_negative (and their mismatch rows) hold each search
-       between 1 and 126: 57, 99 and 20 at tt, ss_cold and ff_hot; 42 to 76 over the 10 samples at tt; 11 to 116 at the crossings (``signoff run``; doc/crossings.md).
+       between 1 and 126: 57, 100 and 20 at tt, ss_cold and ff_hot; 40 to 76 over the 10 samples at tt (``signoff run``); 12 to 116 at the crossings (``make crossings``).
    * - 23
      - With the OTA reference switched by code[6:4], GBW varied by up to 9 % inside a step.
      - misses ota_gbw
      - Reference switched by code[6:2], five binary-weighted copies.
-     - ``ota`` measures at the calibrated code and at the top code of its step: the two agree within 0.01 MHz at every corner, as five switched copies keep Gm within a step
+     - ``ota`` measures at the calibrated code and at the top code of its step: the two agree within 0.02 MHz at every corner, as five switched copies keep Gm within a step
        (``signoff run``).
    * - 24
      - An ota or stability deck at a fixed code cannot see the bias that calibration sets.
@@ -243,4 +254,4 @@ in signoff/pending.
      - Steps at most 1.1 LSB, the mean rounded half up, a comparator residual of at most
        0.9 mV at the 0.178 V step.
      - As in 2 and A; the logic testbench checks the half-up rounding. At the crossings
-       (``make crossings``): steps of 0.90 to 1.09 LSB, comparator residual at most 0.11 mV without mismatch, and the corner after calibration 597.6 to 610.9 kHz at all four crossings.
+       (``make crossings``, extracted integrator): steps of 0.90 to 1.08 LSB, comparator residual at most 0.25 mV without mismatch, codes 12 to 116, and the corner after calibration 602.0 to 611.5 kHz at all four crossings.

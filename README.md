@@ -14,30 +14,30 @@ The technique follows "Design of Low-Power Low-Area Tunable Active RC Filters" (
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 87ce59e (2026-12-24), which calls `make test` and so `signoff run` on signoff/lpf.toml and signoff/lpf_integrator.toml at once; it took 19 minutes 46 seconds on 8 cores. The integrator is drawn, and every bench that holds it (main, tune, noise, thd, psrr, ota, stability, startup and comparator) simulates its capacitance-only extraction inside a schematic of the rest of the filter. The attenuator and follower benches hold only the schematic of lpf_buffer, and sar is a logic simulation. The calibrated benches first run the calibration path and then measure lpf_core at the code that it found. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The verdict of both configurations is SIGNOFF OPEN: every failing item is on the pending list.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 728691a (2026-12-24), which calls `make test` and so `signoff run` on signoff/lpf.toml and signoff/lpf_integrator.toml at once; it took 18 minutes 52 seconds on 8 cores. The integrator is drawn, and every bench that holds it (main, tune, noise, thd, psrr, ota, stability, startup and comparator) simulates its capacitance-only extraction inside a schematic of the rest of the filter. The attenuator and follower benches hold only the schematic of lpf_buffer, and sar is a logic simulation. The calibrated benches first run the calibration path and then measure lpf_core at the code that it found. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The verdict of both configurations is SIGNOFF OPEN: every failing item is on the pending list.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Corner of the whole filter after start-up (main) | 570 to 630 kHz | 603.7 (code 58) | 612.3 (code 100) | 594.3 (code 20) | main | extracted integrator | met |
-| Corner after calibration (fc) | 570 to 630 kHz | 601.9 (code 57) | 612.3 (code 100) | 603.1 (code 21) | tune | extracted integrator | met |
-| Corner, worst of 10 mismatch samples | 570 to 630 kHz | 597.1 to 610.8 | | | tune | extracted integrator | met |
-| Passband gain | 9 to 11 dB | 10.14 | 10.06 | 10.13 | tune | extracted integrator | met |
-| Attenuation at 2 MHz | at least 38 dB | 43.02 | 42.48 | 42.90 | tune | extracted integrator | met |
-| THD at 100 kHz, 400 mVpp out | at most -50 dBc | -82.8 | -65.1 | -85.8 | thd | extracted integrator | met |
-| Supply rejection at 1 MHz, worst of 10 samples | at least 40 dB | 55.3 | | | psrr | extracted integrator | met |
-| Power, calibration finished | at most 3.6 mW | 3.309 | | | main | extracted integrator | met |
+| Corner of the whole filter after start-up (main) | 570 to 630 kHz | 599.4 (code 57) | 612.2 (code 100) | 594.9 (code 20) | main | extracted integrator | met |
+| Corner after calibration (fc) | 570 to 630 kHz | 605.4 (code 58) | 612.2 (code 100) | 598.3 (code 20) | tune | extracted integrator | met |
+| Corner, worst of 10 mismatch samples | 570 to 630 kHz | 597.2 to 613.9 | | | tune | extracted integrator | met |
+| Passband gain | 9 to 11 dB | 10.14 | 10.06 | 10.14 | tune | extracted integrator | met |
+| Attenuation at 2 MHz | at least 38 dB | 42.78 | 42.45 | 43.09 | tune | extracted integrator | met |
+| THD at 100 kHz, 400 mVpp out | at most -50 dBc | -83.6 | -65.1 | -88.6 | thd | extracted integrator | met |
+| Supply rejection at 1 MHz, worst of 10 samples | at least 40 dB | 55.4 | | | psrr | extracted integrator | met |
+| Power, calibration finished | at most 3.6 mW | 3.414 | | | main | extracted integrator | met |
 | Start-up, dead start and en toggle | at most 20 us | 3.4 | 5.6 | 26.7 | startup | extracted integrator | pending |
-| Input noise at 100 kHz, 85 C | at most 80 nV/rtHz | 57.0 | 47.9 | 70.3 | noise | extracted integrator | met |
-| OTA unity-gain bandwidth, -40 and 85 C | at least 30 MHz | 33.9 and 37.4 | 32.7 and 34.9 | 34.8 and 39.8 | ota | extracted integrator | met |
-| Phase margin of every loop, -40 and 85 C | at least 60 deg | 68.3 and 68.9 | 66.4 and 67.6 | 72.1 and 69.0 | stability | extracted integrator | met |
-| Common-mode loop phase margin, -40 and 85 C | at least 45 deg | 71.9 and 74.5 | 64.8 and 76.8 | 73.5 and 72.3 | stability | extracted integrator | met |
+| Input noise at 100 kHz, 85 C | at most 80 nV/rtHz | 56.8 | 47.7 | 70.2 | noise | extracted integrator | met |
+| OTA unity-gain bandwidth, -40 and 85 C | at least 30 MHz | 35.7 and 39.1 | 34.0 and 35.9 | 37.5 and 42.3 | ota | extracted integrator | met |
+| Phase margin of every loop, -40 and 85 C | at least 60 deg | 68.3 and 68.5 | 66.3 and 67.7 | 71.8 and 68.6 | stability | extracted integrator | met |
+| Common-mode loop phase margin, -40 and 85 C | at least 45 deg | 71.3 and 74.5 | 64.4 and 78.2 | 74.4 and 68.7 | stability | extracted integrator | met |
 | Logic testbench failures, unknown outputs after reset | 0 | 0 and 0 | | | sar | logic | met |
 | Drawn integrator: DRC errors, LVS | 0, match | 0, 216 devices and 27 ports | | | drc, lvs | layout | met |
-| Drawn integrator's OTA bandwidth (its own configuration) | at least 30 MHz | 33.9 and 37.4 | 32.7 and 34.9 | 34.8 and 39.8 | ota | extracted integrator, schematic calibration path | pending |
+| Drawn integrator's OTA bandwidth (its own configuration) | at least 30 MHz | 35.7 and 39.1 | 34.0 and 35.9 | 37.5 and 42.3 | ota | extracted integrator, schematic calibration path | pending |
 
-Power at tt by block, from main: bias 0.092 mW, input buffer 0.237, biquad A 1.491, biquad B 1.487, replica and comparator 0.0006 once off, logic 0.0009 (an estimate from the kit's typical liberty, scripts/logic_power.py, until the logic's flow reports power), 3.309 mW in all. Start-up misses at ff_hot: the common mode of biquad A's first integrator sits 31 mV above vcmref during the search and crosses the bench's 1.15 V bound for about 40 ns at 26.7 us. The noise's largest contributors at 85 C are the resistors of biquad B (36.0 nV/rtHz at ff_hot, 29.7 at tt, 24.9 at ss_cold), R1 and R2 of biquad A (30.9, 25.4, 21.3) and, at ff_hot, the OTA of A's first integrator (30.1); at tt and ss_cold the third is biquad A's input resistor with the input attenuator (22.2, 18.6). The worst loop is the shunt loop of the replica's input follower (66.4 degrees at ss_cold, -40 C), the worst common-mode loop the replica's (64.8 degrees, same corner); the output followers keep 73.8 degrees and the integrator loops 68.9 or more. The OTA row of signoff/lpf_integrator.toml is pending because its bench calibrates through the undrawn bias, replica input buffer and comparator, so signoff holds it to their schematics; its figures are those of the ota row above.
+Power at tt by block, from main: bias 0.093 mW, input buffer 0.237, biquad A 1.543, biquad B 1.540, replica and comparator 0.0006 once off, logic 0.0009 (an estimate from the kit's typical liberty, scripts/logic_power.py, until the logic's flow reports power), 3.414 mW in all. Start-up misses at ff_hot: the common mode of biquad A's first integrator sits about 31 mV above vcmref during the search and crosses the bench's 1.15 V bound for about 40 ns at 26.7 us. The noise's largest contributors at 85 C are the resistors of biquad B (36.3 nV/rtHz at ff_hot, 29.7 at tt, 24.9 at ss_cold), R1 and R2 of biquad A (31.1, 25.4, 21.3) and, at ff_hot, the OTA of A's first integrator (29.5); at tt and ss_cold the third is biquad A's input resistor with the input attenuator (22.2, 18.6). The worst loop is the shunt loop of the replica's input follower (66.3 degrees at ss_cold, -40 C), the worst common-mode loop the replica's (64.4 degrees, same corner); the output followers keep 73.8 degrees and the integrator loops 68.5 or more. The OTA row of signoff/lpf_integrator.toml is pending because its bench calibrates through the undrawn bias, replica input buffer and comparator, so signoff holds it to their schematics; its figures are those of the ota row above.
 
-The project's own rows hold at every corner in the same run: gain and THD with the input common mode at 0.9 and 1.1 V (9.98 to 10.14 dB, -64.3 dBc at worst), PSRR at both levels (55.2 dB at worst of 10 samples), 762 clock cycles from ready to cal_done in main and in every calibration, both search results between 1 and 126 (20 to 100, and 41 to 76 over the mismatch samples), the comparator residual after the two searches (at most 0.55 mV over 10 samples at each corner, against 0.9), the steps of alpha A_f(k) over all 128 codes (0.91 to 1.08 LSB, against 1.1), and the follower's gain (0.9948 at least), output resistance (9.9 Ohm at 100 kHz and 61 Ohm at 1 MHz at worst), sink margin (0.126 V at least) and current (66.9 uA at tt). The 10-sample rows of the filter run at tt only. The crossing corners (1.62 V with mixed process, resistor and capacitor corners) are run by `make crossings` outside CI and recorded, on the schematic, in doc/crossings.md.
+The project's own rows hold at every corner in the same run: gain and THD with the input common mode at 0.9 and 1.1 V (9.98 to 10.14 dB, -64.4 dBc at worst), PSRR at both levels (55.4 dB at worst of 10 samples), 762 clock cycles from ready to cal_done in main and in every calibration, both search results between 1 and 126 (20 to 100, and 40 to 76 over the mismatch samples), the comparator residual after the two searches (at most 0.42 mV over 10 samples at each corner, against 0.9), the steps of alpha A_f(k) over all 128 codes (0.91 to 1.08 LSB, against 1.1), and the follower's gain (0.9948 at least), output resistance (9.9 Ohm at 100 kHz and 61 Ohm at 1 MHz at worst), sink margin (0.126 V at least) and current (66.9 uA at tt). The 10-sample rows of the filter run at tt only. The crossing corners (1.62 V with mixed process, resistor and capacitor corners) are run by `make crossings` outside CI and recorded in doc/crossings.md.
 
 ## Layout
 
@@ -110,8 +110,18 @@ Pass the tests (unit tests, the logic testbench, the layout and its extraction, 
 make test
 ```
 
-Both commands install the Python packages they import and build the logic and the layout from source first. `make test` took 19 minutes 46 seconds on 8 cores in the run above, within the 25 minutes aimed at.
+Both commands install the Python packages they import and build the logic and the layout from source first. `make test` took 18 minutes 52 seconds on 8 cores in the run above, within the 25 minutes aimed at.
+
+## Planted faults
+
+Each planted fault is a patch in tests/faults whose first lines say that it is a deliberate test bug; signoff applies it to a copy of the project and must see a passing item fail.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| sink_reference_on_vbn.patch | the follower's sink reference takes its gate from vbn instead of vbp | follower_gain (signoff/lpf.toml) |
+| mirror_crossed.patch | each recycling mirror of the drawn OTA drives the fold of the other side | LVS (signoff/lpf_integrator.toml) |
+| input_row_unmirrored.patch | the lower row of the drawn input array mirrors its strips but not its gates | not caught: the layout script stops, which signoff counts as no catch (listed in signoff/pending) |
 
 ## What is not done yet
 
-The items listed in signoff/pending are open: the start-up row at ff_hot (26.7 us against 20, above), the Python model of the filter (so model_fc has no bench), the OpenROAD flow of lpf_sar (slack_slow, slack_fast, route), the drawn and extracted integrator, the four planted faults, the datasheet and the DC-offset cancellation loop, a later step of the specification. Every figure above is from the schematic. At the crossing of slow transistors with low R and C the OTA reaches 30.9 MHz, which meets the 30 MHz row but leaves nothing for extraction. The logic's power is an estimate from the kit's typical liberty until its flow reports power.
+The items listed in signoff/pending are open: the start-up row at ff_hot (26.7 us against 20, above, after two attempts), the OTA row of the drawn integrator's own configuration (its bench needs the undrawn calibration path), the layout fault that stops the layout script, the shunt loop of the replica's low input follower at the crossing of slow transistors with low R and C (58.3 degrees against 60), the Python model of the filter (so model_fc has no bench), the OpenROAD flow of lpf_sar (slack_slow, slack_fast, route), the circuit fault that must move a figure of the model, the logic fault, the datasheet and the DC-offset cancellation loop, a later step of the specification. Only the integrator is drawn; the rest of the filter is simulated as schematic with estimated wire loads. The logic's power is an estimate from the kit's typical liberty until its flow reports power.

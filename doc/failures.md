@@ -133,7 +133,10 @@ The first layout fault planted in the OTA's input array mirrored the strips of i
 The start-up miss at ff_hot was taken to come from the vcmsense follower in lpf_bias, whose sink runs from vbn while the filter followers run from vbp. A sink mirrored from a quarter of the filter's feed (8/2 on vbp into a 2/4 diode) left biquad A's first integrator at 1.131 V during the search against 1.133 V before, and ready at 26.7 us (`signoff sim signoff/lpf.toml startup --corner ff_hot`, schematic). The common mode sits 31 mV above vcmref at ff_hot and 29 mV below it at ss_cold, at the search's codes, so the offset follows the OTA bias through the finite gain of the common-mode loop. The change was not kept.
 
 ## The extracted OTA fell under 30 MHz at a crossing
-With the integrator's extraction in place of its schematic, the OTA reached 32.7 MHz at ss_cold, -40 C (34.0 on the schematic), and 29.995 MHz at ss, 1.62 V, -40 C with low R and C, where calibration lands at code 13 and only the base of the OTA reference is on (`signoff sim crossings/lpf_crossings.toml ota --corner ss_low_rc_cold --at temp=-40`). The base of the reference in lpf_bias was raised from 22 to 24 units, which adds about 8 % of OTA current at that code and 5 % at the centre code.
+With the integrator's extraction in place of its schematic, the OTA reached 32.7 MHz at ss_cold, -40 C (34.0 on the schematic), and 29.995 MHz at ss, 1.62 V, -40 C with low R and C, where calibration lands at code 13 and only the base of the OTA reference is on (`signoff sim crossings/lpf_crossings.toml ota --corner ss_low_rc_cold --at temp=-40`). The base of the reference in lpf_bias was raised from 22 to 24 units, which adds about 8 % of OTA current at that code and 5 % at the centre code. The same run then gave 32.3 MHz, ss_cold 34.0 MHz, and power at tt rose from 3.309 to 3.414 mW (`signoff run`, extracted integrator).
 
 ## CI took 37 minutes with the extracted integrator
-The first `.ci/run` with the extraction took 37 min 26 s on 8 cores against the 25 aimed at. The benches' 103 calibration runs dominated, each about 20 % slower with the extraction, and the runs at the input common mode's two ends repeated the calibration of the same corner and sample, which the input level never reaches. Those runs now measure both ends after one calibration, the long transients use KLU, the two configurations run at once, and the circuit fault is caught by the follower bench instead of the OTA bench. The next run took 19 min 46 s.
+The first `.ci/run` with the extraction took 37 min 26 s on 8 cores against the 25 aimed at. The benches' 103 calibration runs dominated, each about 20 % slower with the extraction, and the runs at the input common mode's two ends repeated the calibration of the same corner and sample, which the input level never reaches. Those runs now measure both ends after one calibration, the long transients use KLU, the two configurations run at once, and the circuit fault is caught by the follower bench instead of the OTA bench. The next run took 19 min 46 s, and the run of commit 728691a 18 min 52 s.
+
+## The replica's low input follower loop is short of margin at a crossing
+At ss, 1.62 V, -40 C with low R and C, the shunt loop of the replica's low input follower, at the step string's lowest level, has 58.3 degrees at code 15 against 60 (`signoff sim crossings/lpf_crossings.toml stability --corner ss_low_rc_cold --at temp=-40`, extracted integrator). Low R and C move the zero of the 7.2 kOhm compensation resistor and its capacitor up, which is the likely cause. No fix has been tried, and the case is listed in signoff/pending.
