@@ -124,7 +124,7 @@ With the filter followers widened to 36/0.5 and the vcmsense follower in lpf_bia
 The device primitive of layout/lpf_integrator.py first left bus heights and licon rows off the 5 nm grid where a diffusion held five buses or a width such as 5.335 um, so mcons came out 0.165 um tall. At L 0.15 um, neighbouring gate heads on one side stood 0.17 um apart (poly.2 asks 0.21), and at W 0.42 um the strips' li ended 0.15 um from the gate head's li (li.3). Buses and licon rows are now snapped to the grid, neighbouring heads are joined in poly, and a head's li covers only its licon with 0.08 um to spare. The drawn cell passes the kit's KLayout deck and Magic's full rules (`signoff run signoff/lpf_integrator.toml`).
 
 ## Every finger of the extraction was a transistor of its own
-Magic extracts each finger as one instance, so the integrator came out as 519 transistors where the schematic has 116, and the ota bench at tt took 4 min 14 s (`signoff sim signoff/lpf.toml ota --corner tt`). scripts/reduce_extraction.py merges the parallel fingers of each device into one instance with nf fingers and their summed junctions, and sums capacitors on the same pair of nets, keeping all 2686 fF of Magic's wiring. The same bench then took 2 min 10 s and gave 33.899 MHz against 33.901 MHz from the unmerged extraction. Side by side, its calibration run took 127 s against 105 s with the schematic integrator. Leaving out every wiring capacitor only brought it from 121 s to 113 s, so the capacitors were kept.
+Magic extracts each finger as one instance, so the integrator came out as 519 transistors where the schematic has 116 (build/extracted/lpf_integrator.spice after `make layout`), which slowed every bench that holds the cell. scripts/reduce_extraction.py merges the parallel fingers of each device into one instance with nf fingers and their summed junctions, drops the 32 shorted dummies and sums capacitors on the same pair of nets, keeping all 2686 fF of Magic's wiring (`signoff run signoff/lpf_integrator.toml`, item pex). With the merged netlist the ota bench at tt gave 33.90 MHz at -40 C in the CI run of commit 87ce59e, and the wiring capacitors were kept.
 
 ## A planted layout slip stopped the layout script
 The first layout fault planted in the OTA's input array mirrored the strips of its lower row but not its gates. The script then found no room for a riser and stopped, before DRC or LVS could see the slip, and signoff counts a crash as no catch. The fault stays listed as a miss, and a second slip, the recycling mirrors crossed to the wrong folds, is caught by LVS.
@@ -136,7 +136,10 @@ The start-up miss at ff_hot was taken to come from the vcmsense follower in lpf_
 With the integrator's extraction in place of its schematic, the OTA reached 32.7 MHz at ss_cold, -40 C (34.0 on the schematic), and 29.995 MHz at ss, 1.62 V, -40 C with low R and C, where calibration lands at code 13 and only the base of the OTA reference is on (`signoff sim crossings/lpf_crossings.toml ota --corner ss_low_rc_cold --at temp=-40`). The base of the reference in lpf_bias was raised from 22 to 24 units, which adds about 8 % of OTA current at that code and 5 % at the centre code. The same run then gave 32.3 MHz, ss_cold 34.0 MHz, and power at tt rose from 3.309 to 3.414 mW (`signoff run`, extracted integrator).
 
 ## CI took 37 minutes with the extracted integrator
-The first `.ci/run` with the extraction took 37 min 26 s on 8 cores against the 25 aimed at. The benches' 103 calibration runs dominated, each about 20 % slower with the extraction, and the runs at the input common mode's two ends repeated the calibration of the same corner and sample, which the input level never reaches. Those runs now measure both ends after one calibration, the long transients use KLU, the two configurations run at once, and the circuit fault is caught by the follower bench instead of the OTA bench. The next run took 19 min 46 s, and the run of commit 728691a 18 min 52 s.
+The first `.ci/run` with the extraction (commit 1a0adc3) took 37 min 26 s on 8 cores against the 25 aimed at; its benches used 15160 core-seconds against 10959 in the schematic run of commit df0b171. The benches' 103 calibration runs dominated, and the runs at the input common mode's two ends repeated the calibration of the same corner and sample, which the input level never reaches. Those runs now measure both ends after one calibration, the long transients use KLU, the two configurations run at once, and the circuit fault is caught by the follower bench instead of the OTA bench. The next run took 19 min 46 s, and the run of commit 728691a 18 min 52 s.
 
 ## The replica's low input follower loop is short of margin at a crossing
 At ss, 1.62 V, -40 C with low R and C, the shunt loop of the replica's low input follower, at the step string's lowest level, has 58.3 degrees at code 15 against 60 (`signoff sim crossings/lpf_crossings.toml stability --corner ss_low_rc_cold --at temp=-40`, extracted integrator). Low R and C move the zero of the 7.2 kOhm compensation resistor and its capacitor up, which is the likely cause. No fix has been tried, and the case is listed in signoff/pending.
+
+## The layout fault's build extracted a layout that no longer matched
+The first planted layout fault rebuilt with `make layout`, which also extracts the cell. `signoff extract` refuses a layout that fails LVS, so the build failed and signoff counted the fault as no catch (CI run of commit 1a0adc3). The fault now rebuilds only the GDS (`make build/layout/lpf_integrator.gds`), and LVS catches it.
