@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SAR_VVP := build/sar/lpf_sar.vvp
 KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all setup sar layout layout-png sar-bench demo test unit signoff crossings logic-power gmid attenuator clean
+.PHONY: all setup sar layout layout-png sar-bench demo test unit signoff crossings model-records datasheet-plots flow flow-record gmid attenuator clean
 
 all: sar layout
 
@@ -75,9 +75,21 @@ signoff: sar layout
 crossings: setup sar layout
 	$(PYTHON) scripts/crossings.py --record doc/crossings.md
 
-# Estimate the calibration logic's power from the kit's typical liberty
-logic-power:
-	$(PYTHON) scripts/logic_power.py
+# Record the model's calibration error with mismatch and its corner over supply and temperature, outside CI
+model-records: setup sar layout
+	$(PYTHON) scripts/model_records.py --record doc/model_records.md
+
+# Draw the datasheet's plots from the last signoff run of signoff/lpf.toml
+datasheet-plots: setup
+	$(PYTHON) scripts/plot_datasheet.py --run build/signoff/lpf --out doc
+
+# Place and route the calibration logic with the stock flow, then time it and take its power
+flow:
+	$(PYTHON) scripts/flow.py
+
+# Rewrite the logic power figure that other benches read from lpf/logic_power.json
+flow-record:
+	$(PYTHON) scripts/flow.py --record lpf/logic_power.json
 
 # gm/Id tables of the kit devices used for hand sizing
 gmid:

@@ -74,7 +74,9 @@ module lpf_sar #(
       trial <= 7'b1000000;
       first_result <= '0;
       search <= 1'b0;
-      code <= '0;
+      // Hold mid-scale before the search, because at code 0 the OTA bias is low enough that
+      // the output common mode at the fast corner leaves its window.
+      code <= 7'b1000000;
       cal_done <= 1'b0;
       replica_en <= 1'b0;
       replica_reset <= 1'b1;

@@ -33,10 +33,10 @@ def suffix(vcm):
     return "" if vcm is None else "_%s" % ("%g" % vcm).replace(".", "v")
 
 
-def tune(settings, code, vcm=None):
-    name = "tune" + suffix(vcm)
+def response(settings, code, vcm, name):
+    """Differential gain of the core in dB from 10 kHz to 10 MHz"""
     deck = preamble(settings, "Response of the core at the calibrated code") + code_sources(code) + \
-        core_instance(input_common_mode() if vcm is None else vcm) + DIFFERENTIAL_INPUT + """
+        core_instance(vcm) + DIFFERENTIAL_INPUT + """
 .control
 ac dec 100 10k 10meg
 let gain = db(v(outp)-v(outn))
@@ -49,7 +49,11 @@ wrdata %s.txt hertz gain
 """ % name
     run(deck, name, settings["dir"])
     table = read_table(pathlib.Path(settings["dir"]) / (name + ".txt"), ["hertz", "gain"])
-    frequency, gain = table["hertz"], table["gain"]
+    return table["hertz"], table["gain"]
+
+
+def tune(settings, code, vcm=None):
+    frequency, gain = response(settings, code, input_common_mode() if vcm is None else vcm, "tune" + suffix(vcm))
     if vcm is not None:
         return gain[0]
     corner = measure.corner_3db(frequency, gain)

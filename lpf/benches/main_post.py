@@ -1,8 +1,7 @@
 """Figures of the whole-filter transient"""
+import json
 import os
 import pathlib
-import re
-import subprocess
 import sys
 
 from lpf import measure
@@ -15,20 +14,21 @@ TONES = (100e3, 600e3)
 BLOCKS = ("bias", "input", "biquad_a", "biquad_b", "replica")
 
 
-def logic_power(folder):
-    """Logic power after cal_done from the estimate of scripts/logic_power.py, in W
+def logic_power(root):
+    """Logic power after cal_done, in W, from the routed logic's record of the stock flow
 
-    The co-simulated logic draws no supply current, so its part is an estimate from the
-    kit's typical liberty until the logic's flow reports power.
+    The co-simulated logic draws no supply current, so its part comes from the power that
+    scripts/flow.py reports for the routed logic with its clock gated, recorded in
+    lpf/logic_power.json by `make flow-record`.
     """
-    script = pathlib.Path(__file__).resolve().parents[2] / "scripts" / "logic_power.py"
-    result = subprocess.run([sys.executable, str(script), "--out", str(folder / "logic_power")],
-                            capture_output=True, text=True, timeout=300)
-    (folder / "logic_power.log").write_text(result.stdout + result.stderr)
-    values = re.findall(r"^logic_power_uw = (\S+)$", result.stdout, re.MULTILINE)
-    if result.returncode != 0 or len(values) != 1:
-        raise measure.MeasureError("the logic power estimate failed, see %s" % (folder / "logic_power.log"))
-    return float(values[0]) * 1e-6
+    path = root / "lpf" / "logic_power.json"
+    try:
+        value = float(json.loads(path.read_text())["logic_power_uw"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise measure.MeasureError("no logic power in %s: %s" % (path, error)) from error
+    if not 0 < value < 1e3:
+        raise measure.MeasureError("the logic power record holds %g uW" % value)
+    return value * 1e-6
 
 
 def main():
@@ -74,7 +74,7 @@ def main():
     figure("gain_db", gain_db)
     for block, value in parts.items():
         figure("power_%s_mw" % block, value * 1e3)
-    logic = logic_power(folder)
+    logic = logic_power(pathlib.Path(__file__).resolve().parents[2])
     figure("power_logic_mw", logic * 1e3)
     figure("power_analog_mw", power * 1e3)
     figure("power_mw", (power + logic) * 1e3)

@@ -87,16 +87,18 @@ The OTA reference in lpf_bias is scaled by code[6:2], five binary-weighted copie
 | layout/ | lpf_integrator.py, the gdstk script that draws the integrator |
 | rtl/ | lpf_sar in SystemVerilog, and the wrapper that ngspice co-simulates through d_cosim with Icarus |
 | benches/ | plain ngspice decks: main (the whole filter), startup, attenuator (alpha A_f(k) over all 128 codes), follower |
-| lpf/ | measurement code and the command benches: tune, noise, thd and psrr (each calibrates its corner first), ota, stability and comparator |
-| tests/ | unit tests of the measurement code and scripts, the kit-geometry test of cells/, the logic testbench in tests/sar, and the planted faults in tests/faults |
-| scripts/ | gm/Id tables of the kit devices, the resistor sizing of the biquads and replica, the attenuator generator, the logic power estimate, the crossing runs, the merging of the extraction's fingers and the picture of the layout (`make layout-png`, run inside KLayout) |
+| lpf/ | the model of the filter (model.py), the measurement code and the command benches: tune, noise, thd and psrr (each calibrates its corner first), ota, stability, comparator and model; logic_power.json, the routed logic's power written by `make flow-record` |
+| tests/ | unit tests of the model, the measurement code and scripts, the kit-geometry test of cells/, the logic testbench in tests/sar, and the planted faults in tests/faults |
+| flow/ | the stock OpenROAD flow's settings, constraints and post-tree hook for lpf_sar on sky130hd, run by scripts/flow.py (`make flow`) |
+| scripts/ | gm/Id tables of the kit devices, the resistor sizing of the biquads and replica, the attenuator generator, the logic's flow, the crossing runs, the model records, the merging of the extraction's fingers, the picture of the layout (`make layout-png`, run inside KLayout) and the datasheet's plots and results table |
 | crossings/ | the crossing corners, run by `make crossings` outside CI; results in doc/crossings.md |
+| records/ | the model's block simulations with mismatch and over supply and temperature, run by `make model-records` outside CI; results in doc/model_records.md |
 | signoff/ | lpf.toml (every row), lpf_integrator.toml (the drawn integrator: DRC, LVS, extraction and the layout faults), the unchanged copy of the specification's limits, and the pending list |
-| doc/ | design review table, crossing runs, the design failures met so far and the picture of the layout |
+| doc/ | the datasheet (doc/datasheet.md) with its plots, the design review table, the crossing runs, the model records, the design failures met so far and the picture of the layout |
 
 ## Using it
 
-The project needs ngspice with its d_cosim code model and Icarus (ivlng), Icarus Verilog, Yosys (for the logic power estimate), Magic, Netgen and KLayout (which signoff runs on the layout), the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy, gdstk and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list in signoff/pending.
+The project needs ngspice with its d_cosim code model and Icarus (ivlng), Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys and KLayout (for the logic's flow), Magic, Netgen and KLayout (which signoff runs on the layout), the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy, gdstk, matplotlib and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list in signoff/pending.
 
 Run the whole filter at typical (start-up, both searches, then tones at 100 kHz and 600 kHz) and print its code, corner, gain and power:
 
@@ -121,6 +123,8 @@ Each planted fault is a patch in tests/faults whose first lines say that it is a
 | sink_reference_on_vbn.patch | the follower's sink reference takes its gate from vbn instead of vbp | follower_gain (signoff/lpf.toml) |
 | mirror_crossed.patch | each recycling mirror of the drawn OTA drives the fold of the other side | LVS (signoff/lpf_integrator.toml) |
 | input_row_unmirrored.patch | the lower row of the drawn input array mirrors its strips but not its gates | not caught: the layout script stops, which signoff counts as no catch (listed in signoff/pending) |
+| attenuator_leg_short.patch | the bit 5 leg of the attenuator keeps one of its two segments, which moves the ladder gains that the model reads | attenuator_step_max (signoff/lpf.toml) |
+| second_search_not_inverted.patch | lpf_sar does not invert the second search's decision | sar_bench (signoff/lpf.toml) |
 
 ## What is not done yet
 
