@@ -26,9 +26,11 @@ XMbo_n vbota enable lvbota vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 XMbo_p vbota enableb lvbota vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMbo_off lvbota enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* step levels at 9/18, 10/18 and 11/18 of vdd, 10 uA while enabled
+* step levels at 8.5/18, 9.5/18 and 10.5/18 of vdd, 10 uA while enabled
 * A 0.2 V differential step keeps the low input follower out of its sink's triode region
-* at ss_cold, where the 0.4 V step first used here clipped it.
+* at ss_cold, where the 0.4 V step first used here clipped it. The levels sit half a step
+* below 9 to 11/18, where the shunt loop of the low input follower had 58 degrees at ss,
+* 1.62 V, -40 C with low R and C.
 * 1 % of the string
 XMstring top enableb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRs1_1 top rs1_1 vss sky130_fd_pr__res_high_po w=1.41 l=34.28
@@ -39,7 +41,7 @@ XRs1_5 rs1_4 rs1_5 vss sky130_fd_pr__res_high_po w=1.41 l=34.28
 XRs1_6 rs1_5 rs1_6 vss sky130_fd_pr__res_high_po w=1.41 l=34.28
 XRs1_7 rs1_6 rs1_7 vss sky130_fd_pr__res_high_po w=1.41 l=34.28
 XRs1_8 rs1_7 rs1_8 vss sky130_fd_pr__res_high_po w=1.41 l=34.28
-XRs1_t rs1_8 high vss sky130_fd_pr__res_high_po w=1.41 l=12.71
+XRs1_t rs1_8 high vss sky130_fd_pr__res_high_po w=1.41 l=34.05
 XRs2_1 high rs2_1 vss sky130_fd_pr__res_high_po w=1.41 l=34.28
 XRs2_t rs2_1 middle vss sky130_fd_pr__res_high_po w=1.41 l=7.26
 XRs3_1 middle rs3_1 vss sky130_fd_pr__res_high_po w=1.41 l=34.28
@@ -54,7 +56,7 @@ XRs4_7 rs4_6 rs4_7 vss sky130_fd_pr__res_high_po w=1.41 l=34.28
 XRs4_8 rs4_7 rs4_8 vss sky130_fd_pr__res_high_po w=1.41 l=34.28
 XRs4_9 rs4_8 rs4_9 vss sky130_fd_pr__res_high_po w=1.41 l=34.28
 XRs4_10 rs4_9 rs4_10 vss sky130_fd_pr__res_high_po w=1.41 l=34.28
-XRs4_t rs4_10 vss vss sky130_fd_pr__res_high_po w=1.41 l=26.35
+XRs4_t rs4_10 vss vss sky130_fd_pr__res_high_po w=1.41 l=5.02
 
 * step selection, both sides from one edge
 * tg into a gate, ron well under the string

@@ -8,7 +8,8 @@ bench that holds it simulates its capacitance-only extraction inside the schemat
 of the filter; the attenuator and follower benches hold only schematics. A figure credited to
 ``signoff run`` comes from ``signoff run signoff/lpf.toml`` or
 ``signoff run signoff/lpf_integrator.toml`` as `.ci/run` calls them (2026-12-24, commit
-728691a, 18 minutes 52 seconds on 8 cores). A figure credited to ``signoff sim BENCH --corner
+477f98a, 21 minutes 7 seconds on 8 cores). A figure credited to ``make model-records``
+comes from doc/model_records.md, and every figure of the model says so. A figure credited to ``signoff sim BENCH --corner
 C`` comes from ``signoff sim signoff/lpf.toml BENCH --corner C --samples 0`` on the same
 netlists, and one credited to ``make crossings`` from doc/crossings.md. A finding whose run
 shows the fix was not enough stays open and is listed in signoff/pending.
@@ -57,8 +58,11 @@ shows the fix was not enough stays open and is listed in signoff/pending.
      - Each attenuator's resistors are sized as a group, T_k (1 - Ro/T_par), by
        scripts/size_filter.py.
      - ``tune`` at every corner gives the corner and gain above against 600 kHz and 10 dB.
-       The fit of omega0 and Q of each biquad is not printed; the model that would print it
-       is not built (model_fc is pending).
+       The ``model`` bench fits omega0 and Q of each biquad from its nodal equations with
+       the attenuators' output resistance and the OTAs' transconductance: Q 8.9 % (biquad A)
+       and 1.6 % (B) above the design at tt, 8.1 and 1.3 % at ss_cold, 9.8 and 2.0 % at ff_hot
+       (model), and the model's corner agrees with the transistors within 1.35, 1.47 and
+       0.38 % (row model_fc, ``signoff run``).
    * - 5
      - A psrr bench at a fixed code puts the corner at 487 or 766 kHz at the extremes, so the
        ripple reaching the output is off by up to 8 dB.
@@ -78,6 +82,10 @@ shows the fix was not enough stays open and is listed in signoff/pending.
      - misses fc at 3 sigma
      - Two searches, a positive and a negative step, and the applied code is their mean.
      - ``tune`` with 10 mismatch samples at tt: 597.2 to 613.9 kHz over 10 samples, each search between 40 and 76 (``signoff run``, row fc_mismatch).
+       1,000 draws of both searches' offsets at each corner, with the covariance of 16
+       mismatch samples of the replica and comparator: corner 592.8 to 615.0 kHz at tt,
+       597.3 to 617.8 at ss_cold and 586.4 to 618.6 at ff_hot, 3 sigma 583.2 to 615.1 over
+       the three corners, none outside 570 to 630 (model, ``make model-records``).
    * - 8
      - Inside the integrator the capacitor is feedback, so the loop crosses at 180 to 260 MHz
        with 30 to 40 degrees of margin, hidden by an ota bench with the capacitor to ground.
@@ -92,13 +100,14 @@ shows the fix was not enough stays open and is listed in signoff/pending.
      - misses fc and main
      - lpf_sar waits for ready and then 352 cycles; the startup bench toggles en at full
        supply.
-     - ``startup`` (dead start and en toggle) as in 1. ``main`` at every corner: 599.4 kHz at tt (code 57), 612.2 kHz at ss_cold (code 100), 594.9 kHz at ff_hot (code 20), 762 cycles from ready to cal_done
+     - ``startup`` (dead start and en toggle): 3.3 us at tt, 5.4 at ss_cold and 2.5 at
+       ff_hot, with the code held at mid-scale until the search (``signoff run``). ``main`` at every corner: 599.4 kHz at tt (code 57), 612.2 kHz at ss_cold (code 100), 594.9 kHz at ff_hot (code 20), 762 cycles from ready to cal_done
        (``signoff run``).
    * - 10
      - A plain folded cascode at the current that the loop needs comes to 3.6 mW.
      - misses power
      - Recycling folded cascode whose reference follows the code; 17 uA follower feeds.
-     - ``main`` at tt, calibration finished: 3.414 mW, of which the logic is 0.9 uW (estimate) (``signoff run``).
+     - ``main`` at tt, calibration finished: 3.415 mW, of which the logic is 1.4 uW, the routed logic's power from the stock flow (``signoff run``).
    * - A
      - Swapping the comparator inputs in the second search keeps the comparator's own offset
        in the mean: it passes when Vs g + Vr + Vc > 0 and then when Vs g - Vr + Vc > 0.
@@ -205,29 +214,32 @@ shows the fix was not enough stays open and is listed in signoff/pending.
        clocking after cal_done.
      - misses power at the margin
      - Kit clock buffer on clk, the SAR clock gated once cal_done is high, the logic's part
-       estimated from the kit's typical liberty (scripts/logic_power.py) until the flow
-       reports it.
-     - ``main`` at tt prints each block's power: bias 0.093 mW, input buffer 0.237, biquad A 1.543, biquad B 1.540, replica 0.0006 after calibration, logic 0.0009, total 3.414 mW (``signoff run``).
-       ``make logic-power``: 0.88 uW after cal_done, 38.9 uW while calibrating, from the
-       kit's typical liberty at 1.8 V and 16 MHz without wiring or data toggles (estimate).
+       taken from the stock flow's power report of the routed logic with its clock gated.
+     - ``main`` at tt prints each block's power: bias 0.093 mW, input buffer 0.237, biquad A 1.543, biquad B 1.540, replica 0.0006 after calibration, logic 0.0014, total 3.415 mW (``signoff run``).
+       The ``flow`` bench reports 1.415 uW for the routed logic at the typical liberty with
+       its clock gated and its SPEF, which ``make flow-record`` writes to
+       lpf/logic_power.json for ``main``; slack 0.362 ns (slow) and 0.117 ns (fast) with a 5 %
+       derate, no routing violation (``signoff run``).
    * - 20
      - The logic bench toggled reset only after the search, checked for unknown outputs twice
        and had no cycle limit.
      - false pass possible
-     - en dropped in the middle of either search, outputs checked known on every cycle after
-       reset, a 1000-cycle limit.
-     - ``sar``: 0 failures and 0 unknown outputs (rows sar_bench and sar_reset,
-       ``signoff run``).
+     - A behavioural replica and comparator model in the testbench; reset asserted at nine
+       points, in either search, at a strobe and after cal_done; outputs checked known on
+       every cycle after reset; a 1000-cycle limit for each calibration and one for the bench.
+     - ``sar``: 541 calibrations over 106 time constants and five pairs of offsets of either
+       sign, each search and the mean against the bench's own reference search, every output
+       at its reset value two cycles after each reset: 0 failures and 0 unknown outputs (rows
+       sar_bench and sar_reset, ``signoff run``). The planted fault that leaves the second
+       search's decision uninverted gives 1082 failures (fault second_search_not_inverted).
    * - 21
      - The pending list had no key for the datasheet, the DC-offset loop or the crossing
        runs, and its stability reason claimed loops that no run measured.
      - false pass possible
      - signoff/pending lists every part not built, with true reasons.
-     - Read against this table: it lists the start-up row, the model, the flow of lpf_sar,
-       the two faults not built (model and logic), the layout fault that stops the layout
-       script, the OTA row of the drawn integrator's own configuration, the replica follower's
-       loop at a crossing, the datasheet and the DC-offset loop. The crossing runs are
-       recorded in doc/crossings.md.
+     - Read against this table: it lists the layout fault that stops the layout script, the
+       OTA row of the drawn integrator's own configuration, the replica follower's loop at a
+       crossing and the DC-offset loop. The crossing runs are recorded in doc/crossings.md.
    * - 22
      - A centre at code 69 put ss_cold at code 114, and one search shifted by offsets could
        clamp at 127.

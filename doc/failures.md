@@ -143,3 +143,15 @@ At ss, 1.62 V, -40 C with low R and C, the shunt loop of the replica's low input
 
 ## The layout fault's build extracted a layout that no longer matched
 The first planted layout fault rebuilt with `make layout`, which also extracts the cell. `signoff extract` refuses a layout that fails LVS, so the build failed and signoff counted the fault as no catch (CI run of commit 1a0adc3). The fault now rebuilds only the GDS (`make build/layout/lpf_integrator.gds`), and LVS catches it.
+
+## The model's first OTA lagged where the transistors lead
+The first cut of lpf/model.py treated each OTA as a voltage amplifier of gain omega_t/s, taken from the ota bench's unity crossing. In an integrator that adds phase lag, while a single-stage OTA's feedback capacitor feeds its output directly, a right-half-plane zero that adds lead, and its finite transconductance against the large conductance at biquad A's virtual grounds acts as extra integrating capacitance. The model now takes the transconductance and the OTA's own output load from two unity crossings, the second with 4 pF added on each output, and puts the capacitor's feed-forward into the nodal equations.
+
+## The comparator's decision left its bracket under mismatch
+The model bench bisects the time at which an input ramp crossing the reference flips the comparator, within a bracket about the strobe. With 40 ns either side, a mismatch sample of the record runs decided outside it and the run stopped. The bracket is 150 ns either side, and the decision instants of the 48 mismatch samples of `make model-records` lie between -52 and +38 ns.
+
+## At code 0 the fast corner's common mode sat above its window
+The start-up row missed at ff_hot with 26.7 us against 20 (CI run of commit 728691a). The waveform showed no glitch at a code step: from ready until the first trial code, 22 us later, the logic held the code at 0, where the OTA reference is only its base, and the common mode of biquad A's first integrator sat at 1.151 V, above the bench's 1.15 V bound. The first trial code brought it to 1.131 V. lpf_sar now holds the code at mid-scale (64) from reset until the search, which is also its first trial, and the same bench gave 2.53 us at ff_hot (`signoff sim signoff/lpf.toml startup --corner ff_hot`, extracted integrator). This was the third attempt on the row.
+
+## The stock clock tree kept toggling after cal_done
+With a tree built on clk, the flow's clock tree synthesis placed one sink on each side of the clock gate and balanced the latch against the gated registers with a chain of delay buffers on the ungated side, which kept toggling after cal_done and dominated the logic's power. The tree is now built on the gated net only (CTS_ARGS with -clk_nets), and the hook in flow/post_cts.tcl inserts one kit clock buffer on clk, which also gives OpenSTA a net that it counts switching power on.
