@@ -8,7 +8,7 @@ bench that holds it simulates its capacitance-only extraction inside the schemat
 of the filter; the attenuator and follower benches hold only schematics. A figure credited to
 ``signoff run`` comes from ``signoff run signoff/lpf.toml`` or
 ``signoff run signoff/lpf_integrator.toml`` as `.ci/run` calls them (2026-12-24, commit
-477f98a, 21 minutes 7 seconds on 8 cores). A figure credited to ``make model-records``
+ad0a39f, 19 minutes 46 seconds on 8 cores). A figure credited to ``make model-records``
 comes from doc/model_records.md, and every figure of the model says so. A figure credited to ``signoff sim BENCH --corner
 C`` comes from ``signoff sim signoff/lpf.toml BENCH --corner C --samples 0`` on the same
 netlists, and one credited to ``make crossings`` from doc/crossings.md. A finding whose run
@@ -50,7 +50,7 @@ shows the fix was not enough stays open and is listed in signoff/pending.
        10 dB; the replica's attenuators carry dummy loads so that they drive the same
        conductance as the first integrator of biquad A.
      - ``follower`` at every corner: gain 0.9948 to 0.9957 into the ladders (row follower_gain).
-       ``tune``: 605.4 kHz and 10.14 dB at tt (code 58), 612.2 kHz and 10.06 dB at ss_cold (code 100), 598.3 kHz and 10.14 dB at ff_hot (code 20) (``signoff run``).
+       ``tune``: 609.2 kHz and 10.14 dB at tt (code 59), 615.9 kHz and 10.05 dB at ss_cold (code 101), 603.3 kHz and 10.13 dB at ff_hot (code 21) (``signoff run``).
    * - 4
      - Subtracting the attenuator's Ro from each resistor is wrong where one attenuator
        drives two resistors.
@@ -61,8 +61,8 @@ shows the fix was not enough stays open and is listed in signoff/pending.
        The ``model`` bench fits omega0 and Q of each biquad from its nodal equations with
        the attenuators' output resistance and the OTAs' transconductance: Q 8.9 % (biquad A)
        and 1.6 % (B) above the design at tt, 8.1 and 1.3 % at ss_cold, 9.8 and 2.0 % at ff_hot
-       (model), and the model's corner agrees with the transistors within 1.35, 1.47 and
-       0.38 % (row model_fc, ``signoff run``).
+       (model), and the model's corner agrees with the transistors within 1.97, 1.62 and
+       1.21 % (row model_fc, ``signoff run``).
    * - 5
      - A psrr bench at a fixed code puts the corner at 487 or 766 kHz at the extremes, so the
        ripple reaching the output is off by up to 8 dB.
@@ -75,17 +75,19 @@ shows the fix was not enough stays open and is listed in signoff/pending.
        the flicker of the sinks.
      - misses noise
      - 8 pF and 6 pF integrators, every resistor in the budget; see 11.
-     - ``noise`` at every corner at 85 C: 56.8 nV/rtHz at tt, 47.7 at ss_cold and 70.2 at ff_hot, under the 72 aimed at (``signoff run``).
+     - ``noise`` at every corner at 85 C: 56.8 nV/rtHz at tt, 47.6 at ss_cold and 69.8 at ff_hot, under the 72 aimed at (``signoff run``).
    * - 7
      - Replica OTA and follower offsets reach the comparator times 2/(alpha A_f), 4.7 % of
        tau at 3 sigma.
      - misses fc at 3 sigma
      - Two searches, a positive and a negative step, and the applied code is their mean.
-     - ``tune`` with 10 mismatch samples at tt: 597.2 to 613.9 kHz over 10 samples, each search between 40 and 76 (``signoff run``, row fc_mismatch).
+     - ``tune`` with 10 mismatch samples at tt: 597.2 to 610.8 kHz over 10 samples, each search between 41 and 77 (``signoff run``, row fc_mismatch).
        1,000 draws of both searches' offsets at each corner, with the covariance of 16
        mismatch samples of the replica and comparator: corner 592.8 to 615.0 kHz at tt,
-       597.3 to 617.8 at ss_cold and 586.4 to 618.6 at ff_hot, 3 sigma 583.2 to 615.1 over
-       the three corners, none outside 570 to 630 (model, ``make model-records``).
+       597.3 to 617.8 at ss_cold and 586.4 to 614.1 at ff_hot, 3 sigma 583.7 to 616.8 over
+       the three corners, none outside 570 to 630; over 1.62 to 1.98 V and -40 to 85 C at the
+       three process corners, 589.4 to 606.0 kHz at codes 12 to 113 (model,
+       ``make model-records``).
    * - 8
      - Inside the integrator the capacitor is feedback, so the loop crosses at 180 to 260 MHz
        with 30 to 40 degrees of margin, hidden by an ota bench with the capacitor to ground.
@@ -101,7 +103,7 @@ shows the fix was not enough stays open and is listed in signoff/pending.
      - lpf_sar waits for ready and then 352 cycles; the startup bench toggles en at full
        supply.
      - ``startup`` (dead start and en toggle): 3.3 us at tt, 5.4 at ss_cold and 2.5 at
-       ff_hot, with the code held at mid-scale until the search (``signoff run``). ``main`` at every corner: 599.4 kHz at tt (code 57), 612.2 kHz at ss_cold (code 100), 594.9 kHz at ff_hot (code 20), 762 cycles from ready to cal_done
+       ff_hot, with the code held at mid-scale until the search (``signoff run``). ``main`` at every corner: 603.9 kHz at tt (code 59), 616.9 kHz at ss_cold (code 101), 594.9 kHz at ff_hot (code 20), 762 cycles from ready to cal_done
        (``signoff run``).
    * - 10
      - A plain folded cascode at the current that the loop needs comes to 3.6 mW.
@@ -116,7 +118,7 @@ shows the fix was not enough stays open and is listed in signoff/pending.
        so both offsets change sign between searches and cancel in the mean.
      - The logic testbench checks the mean of two searches with unequal thresholds in both
        orders (``sar``, 0 failures). ``comparator`` with 10 mismatch samples at every
-       corner: residual after the two searches at most 0.42 mV (ss_cold), 3 sigma of -0.69 to 0.74 mV; the 3-sigma row is a stretch row and holds (``signoff run``, row
+       corner: residual after the two searches at most 0.60 mV, 3 sigma of -0.71 to 0.90 mV (ss_cold); the 3-sigma row is a stretch row and holds (``signoff run``, row
        comparator_residual).
    * - B
      - The input common mode may sit at 1.1 V while the internal one is 0.90 V, which squeezes
@@ -126,7 +128,7 @@ shows the fix was not enough stays open and is listed in signoff/pending.
      - The input buffer is a super source follower with standing shunt current, and the rows
        gain_input_cm, thd_input_cm and psrr_input_cm run gain, THD and PSRR with the input
        at 0.9 and 1.1 V.
-     - Each run measures both input levels after its one calibration. Gain at 0.9 and 1.1 V: 9.98 to 10.14 dB at every corner (gain_input_cm, gain_input_cm_high); THD -64.4 dBc worst, at ss_cold (thd_input_cm); PSRR of the 10-sample run at tt at both levels 55.4 dB at worst (psrr_input_cm) (``signoff run``).
+     - Each run measures both input levels after its one calibration. Gain at 0.9 and 1.1 V: 9.97 to 10.14 dB at every corner (gain_input_cm, gain_input_cm_high); THD -63.6 dBc worst, at ss_cold (thd_input_cm); PSRR of the 10-sample run at tt at both levels 55.4 dB at worst (psrr_input_cm) (``signoff run``).
    * - 11
      - Noise at ff_hot, 85 C, code 22 was 115 nV/rtHz: the OTA of A1 gave 72, two thirds
        flicker of its 4/0.5 um recycling mirrors; the resistors gave 77.
@@ -137,7 +139,7 @@ shows the fix was not enough stays open and is listed in signoff/pending.
        classic Tow-Thomas form reached 72 nV/rtHz at ff_hot, so the damping resistor stays in
        the first integrator and the lossless-first form was not used.
      - ``noise`` prints each contributor group's input-referred share at 100 kHz. At ff_hot,
-       85 C, code 20, against the plan's budget: OTA A1 29.5 (budget 27), OTA A2 6.4 (12), OTAs of biquad B 19.2 (15), R1 and R2 of A 31.1 (30), Rin of A with the input attenuator 27.1 (28), R3 of A 19.5 (20), resistors of B 36.3 (30), followers 14.5 and source 6.3 together 15.8 (12), total 70.2 (66). The resistors of biquad B, R1 and R2 of A and the OTA of A1 are the largest (``signoff run``). The extracted integrator's devices are placed in their groups by the nets that they touch.
+       85 C, code 21, against the plan's budget: OTA A1 29.3 (budget 27), OTA A2 6.3 (12), OTAs of biquad B 19.0 (15), R1 and R2 of A 30.9 (30), Rin of A with the input attenuator 27.0 (28), R3 of A 19.4 (20), resistors of B 36.0 (30), followers 14.5 and source 6.3 together 15.8 (12), total 69.8 (66). The model gives 36.0, 30.9, 29.4 and 27.0 for the four largest at the same corner (model bench, which leaves the followers out). The resistors of biquad B, R1 and R2 of A and the OTA of A1 are the largest (``signoff run``). The extracted integrator's devices are placed in their groups by the nets that they touch.
    * - 12
      - The clock reached the SAR through a two-threshold bridge, so a time point between
        them made it unknown and Icarus counted extra edges; cal_done came three cycles
@@ -153,12 +155,12 @@ shows the fix was not enough stays open and is listed in signoff/pending.
        at ff_hot, 85 C, code 127.
      - misses stability
      - A 7.2 kOhm res_high_po in series with the 1 pF drain capacitor (zero near 22 MHz).
-     - ``stability``: output follower loops (shunt_b2) 73.8 degrees or more; the worst follower loop of
-       all is the replica's input follower, 66.3 degrees at ss_cold, -40 C (``signoff run``). At
+     - ``stability``: output follower loops (shunt_b2) 76.1 degrees or more; the worst follower loop of
+       all is the replica's input follower, 66.0 degrees at ss_cold, -40 C (``signoff run``). At
        the crossing of slow transistors with low R and C, -40 C, that loop had 58.3 degrees
-       with the OTA reference base of 22 units and again with 24 (``signoff sim
-       crossings/lpf_crossings.toml stability --corner ss_low_rc_cold --at temp=-40``), which
-       stays listed in signoff/pending.
+       with the replica's step levels at 9 to 11/18 of vdd. With the levels half a step lower
+       the worst loop there is 68.1 degrees and the common-mode loops 69.8 (``signoff sim
+       crossings/lpf_crossings.toml stability --corner ss_low_rc_cold --at temp=-40``).
    * - 14
      - The OTA fell to 27.6 MHz at ss_cold, -40 C (24.9 MHz with kit capacitors), because
        the bias scales with 1/R.
@@ -187,7 +189,7 @@ shows the fix was not enough stays open and is listed in signoff/pending.
      - misses thd at a crossing
      - Sink 128/2 um and a 36/0.5 um follower, whose lower Vgs lifts the output.
      - ``follower``: sink margin over Vdsat at the negative peak 0.126 V at ss_cold and 0.104 V at the crossing of slow transistors with low R and C, the least (row
-       follower_sink_margin, ``signoff run`` and ``make crossings``). ``thd``: -83.6 dBc at tt, -65.1 at ss_cold, -88.6 at ff_hot
+       follower_sink_margin, ``signoff run`` and ``make crossings``). ``thd``: -83.0 dBc at tt, -64.2 at ss_cold, -85.9 at ff_hot
        (``signoff run``).
    * - 17
      - The stability bench never broke the shunt loops of the input buffer, vcmsense or the
@@ -199,7 +201,7 @@ shows the fix was not enough stays open and is listed in signoff/pending.
        follower is now a plain follower with no shunt loop, and the bias's only loop is the
        beta multiplier's positive-feedback loop, whose start-up ``startup`` shows; neither
        has a loop to break.
-     - ``stability`` prints each loop's margin; worst 66.3 degrees (replica input follower, ss_cold, -40 C), common-mode loops 64.4 degrees (replica CMFB, ss_cold, -40 C)
+     - ``stability`` prints each loop's margin; worst 66.0 degrees (replica input follower, ss_cold, -40 C), common-mode loops 67.5 degrees (replica CMFB, ss_cold, -40 C)
        (``signoff run``).
    * - 18
      - alpha A_f(k) steps, follower gain and output resistance and comparator offset were
@@ -246,7 +248,7 @@ shows the fix was not enough stays open and is listed in signoff/pending.
      - misses fc_mismatch and main at ss_cold
      - Centre near code 58 at tt; the calibration runs print both search results.
      - Rows search_positive and search_negative (and their mismatch rows) hold each search
-       between 1 and 126: 57, 100 and 20 at tt, ss_cold and ff_hot; 40 to 76 over the 10 samples at tt (``signoff run``); 12 to 116 at the crossings (``make crossings``).
+       between 1 and 126: 59, 101 and 20 at tt, ss_cold and ff_hot; 41 to 77 over the 10 samples at tt (``signoff run``); 13 to 117 at the crossings (``make crossings``).
    * - 23
      - With the OTA reference switched by code[6:4], GBW varied by up to 9 % inside a step.
      - misses ota_gbw
@@ -266,4 +268,4 @@ shows the fix was not enough stays open and is listed in signoff/pending.
      - Steps at most 1.1 LSB, the mean rounded half up, a comparator residual of at most
        0.9 mV at the 0.178 V step.
      - As in 2 and A; the logic testbench checks the half-up rounding. At the crossings
-       (``make crossings``, extracted integrator): steps of 0.90 to 1.08 LSB, comparator residual at most 0.25 mV without mismatch, codes 12 to 116, and the corner after calibration 602.0 to 611.5 kHz at all four crossings.
+       (``make crossings``, extracted integrator): steps of 0.90 to 1.08 LSB, comparator residual at most 0.32 mV without mismatch, codes 13 to 117, and the corner after calibration 607.1 to 615.0 kHz at all four crossings.

@@ -14,30 +14,30 @@ The technique follows "Design of Low-Power Low-Area Tunable Active RC Filters" (
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 728691a (2026-12-24), which calls `make test` and so `signoff run` on signoff/lpf.toml and signoff/lpf_integrator.toml at once; it took 18 minutes 52 seconds on 8 cores. The integrator is drawn, and every bench that holds it (main, tune, noise, thd, psrr, ota, stability, startup and comparator) simulates its capacitance-only extraction inside a schematic of the rest of the filter. The attenuator and follower benches hold only the schematic of lpf_buffer, and sar is a logic simulation. The calibrated benches first run the calibration path and then measure lpf_core at the code that it found. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The verdict of both configurations is SIGNOFF OPEN: every failing item is on the pending list.
+The datasheet, doc/datasheet.md, is the user guide: ports, operating conditions, the calibration sequence, every row at every corner with its source, and the plots. The figures below come from one run of `.ci/run` on a clean clone of commit ad0a39f (2026-12-24) with an empty HOME, which calls `make test` and so `signoff run` on signoff/lpf.toml and signoff/lpf_integrator.toml at once. It took 19 minutes 46 seconds on 8 cores and 152 minutes of CPU time; the run on 2 cores was not made. The integrator is drawn, and every bench that holds it (main, tune, noise, thd, psrr, ota, stability, startup, comparator and model) simulates its capacitance-only extraction inside a schematic of the rest of the filter. The attenuator and follower benches hold only the schematic of lpf_buffer, sar is a logic simulation and flow is the stock OpenROAD flow on the logic. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). signoff/lpf.toml ends in SIGNOFF PASS. signoff/lpf_integrator.toml ends in SIGNOFF OPEN, and its two open items are on the pending list.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench | Source | Status |
-|---|---|---|---|---|---|---|---|
-| Corner of the whole filter after start-up (main) | 570 to 630 kHz | 599.4 (code 57) | 612.2 (code 100) | 594.9 (code 20) | main | extracted integrator | met |
-| Corner after calibration (fc) | 570 to 630 kHz | 605.4 (code 58) | 612.2 (code 100) | 598.3 (code 20) | tune | extracted integrator | met |
-| Corner, worst of 10 mismatch samples | 570 to 630 kHz | 597.2 to 613.9 | | | tune | extracted integrator | met |
-| Passband gain | 9 to 11 dB | 10.14 | 10.06 | 10.14 | tune | extracted integrator | met |
-| Attenuation at 2 MHz | at least 38 dB | 42.78 | 42.45 | 43.09 | tune | extracted integrator | met |
-| THD at 100 kHz, 400 mVpp out | at most -50 dBc | -83.6 | -65.1 | -88.6 | thd | extracted integrator | met |
-| Supply rejection at 1 MHz, worst of 10 samples | at least 40 dB | 55.4 | | | psrr | extracted integrator | met |
-| Power, calibration finished | at most 3.6 mW | 3.414 | | | main | extracted integrator | met |
-| Start-up, dead start and en toggle | at most 20 us | 3.4 | 5.6 | 26.7 | startup | extracted integrator | pending |
-| Input noise at 100 kHz, 85 C | at most 80 nV/rtHz | 56.8 | 47.7 | 70.2 | noise | extracted integrator | met |
-| OTA unity-gain bandwidth, -40 and 85 C | at least 30 MHz | 35.7 and 39.1 | 34.0 and 35.9 | 37.5 and 42.3 | ota | extracted integrator | met |
-| Phase margin of every loop, -40 and 85 C | at least 60 deg | 68.3 and 68.5 | 66.3 and 67.7 | 71.8 and 68.6 | stability | extracted integrator | met |
-| Common-mode loop phase margin, -40 and 85 C | at least 45 deg | 71.3 and 74.5 | 64.4 and 78.2 | 74.4 and 68.7 | stability | extracted integrator | met |
-| Logic testbench failures, unknown outputs after reset | 0 | 0 and 0 | | | sar | logic | met |
-| Drawn integrator: DRC errors, LVS | 0, match | 0, 216 devices and 27 ports | | | drc, lvs | layout | met |
-| Drawn integrator's OTA bandwidth (its own configuration) | at least 30 MHz | 35.7 and 39.1 | 34.0 and 35.9 | 37.5 and 42.3 | ota | extracted integrator, schematic calibration path | pending |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Corner of the whole filter after start-up (main) | 570 to 630 kHz | 603.9 (code 59) | 616.9 (code 101) | 594.9 (code 20) | extracted integrator |
+| Corner after calibration (fc) | 570 to 630 kHz | 609.2 (code 59) | 615.9 (code 101) | 603.3 (code 21) | extracted integrator |
+| Corner, worst of 10 mismatch samples | 570 to 630 kHz | 597.2 to 610.8 | | | extracted integrator |
+| Passband gain | 9 to 11 dB | 10.14 | 10.05 | 10.13 | extracted integrator |
+| Attenuation at 2 MHz | at least 38 dB | 42.58 | 42.30 | 42.84 | extracted integrator |
+| THD at 100 kHz, 400 mVpp out | at most -50 dBc | -83.0 | -64.2 | -85.9 | extracted integrator |
+| Supply rejection at 1 MHz, worst of 10 samples | at least 40 dB | 55.4 | | | extracted integrator |
+| Power, calibration finished | at most 3.6 mW | 3.415 | | | extracted integrator, logic from its routed flow |
+| Start-up, dead start and en toggle | at most 20 us | 3.3 | 5.4 | 2.5 | extracted integrator |
+| Input noise at 100 kHz, 85 C | at most 80 nV/rtHz | 56.8 | 47.6 | 69.8 | extracted integrator |
+| OTA unity-gain bandwidth, -40 and 85 C | at least 30 MHz | 35.7 and 39.1 | 34.0 and 35.9 | 37.5 and 42.3 | extracted integrator |
+| Phase margin of every loop, -40 and 85 C | at least 60 deg | 67.0 and 68.5 | 66.0 and 68.9 | 71.8 and 68.6 | extracted integrator |
+| Common-mode loop phase margin, -40 and 85 C | at least 45 deg | 70.9 and 75.3 | 67.5 and 85.3 | 74.5 and 71.8 | extracted integrator |
+| Model corner against the transistors | at most 3 % | 1.97 | 1.62 | 1.21 | model |
+| Logic testbench failures, unknown outputs after reset | 0 | 0 and 0 | | | logic simulation |
+| Worst slack at the slow and fast library corners, 5 % derate | at least 0 ns | 0.362 and 0.117 | | | routed logic |
+| Violations after detailed routing | 0 | 0 | | | routed logic |
+| Drawn integrator: DRC errors, LVS | 0, match | 0, 216 devices and 27 ports | | | layout |
 
-Power at tt by block, from main: bias 0.093 mW, input buffer 0.237, biquad A 1.543, biquad B 1.540, replica and comparator 0.0006 once off, logic 0.0009 (an estimate from the kit's typical liberty, scripts/logic_power.py, until the logic's flow reports power), 3.414 mW in all. Start-up misses at ff_hot: the common mode of biquad A's first integrator sits about 31 mV above vcmref during the search and crosses the bench's 1.15 V bound for about 40 ns at 26.7 us. The noise's largest contributors at 85 C are the resistors of biquad B (36.3 nV/rtHz at ff_hot, 29.7 at tt, 24.9 at ss_cold), R1 and R2 of biquad A (31.1, 25.4, 21.3) and, at ff_hot, the OTA of A's first integrator (29.5); at tt and ss_cold the third is biquad A's input resistor with the input attenuator (22.2, 18.6). The worst loop is the shunt loop of the replica's input follower (66.3 degrees at ss_cold, -40 C), the worst common-mode loop the replica's (64.4 degrees, same corner); the output followers keep 73.8 degrees and the integrator loops 68.5 or more. The OTA row of signoff/lpf_integrator.toml is pending because its bench calibrates through the undrawn bias, replica input buffer and comparator, so signoff holds it to their schematics; its figures are those of the ota row above.
-
-The project's own rows hold at every corner in the same run: gain and THD with the input common mode at 0.9 and 1.1 V (9.98 to 10.14 dB, -64.4 dBc at worst), PSRR at both levels (55.4 dB at worst of 10 samples), 762 clock cycles from ready to cal_done in main and in every calibration, both search results between 1 and 126 (20 to 100, and 40 to 76 over the mismatch samples), the comparator residual after the two searches (at most 0.42 mV over 10 samples at each corner, against 0.9), the steps of alpha A_f(k) over all 128 codes (0.91 to 1.08 LSB, against 1.1), and the follower's gain (0.9948 at least), output resistance (9.9 Ohm at 100 kHz and 61 Ohm at 1 MHz at worst), sink margin (0.126 V at least) and current (66.9 uA at tt). The 10-sample rows of the filter run at tt only. The crossing corners (1.62 V with mixed process, resistor and capacitor corners) are run by `make crossings` outside CI and recorded in doc/crossings.md.
+Power at tt by block, from main: bias 0.093 mW, input buffer 0.237, biquad A 1.543, biquad B 1.540, replica and comparator 0.0006 once off, and the logic 0.0014 (1.415 uW, the routed logic's power at the typical liberty with its clock gated, which the flow bench reports and `make flow-record` writes to lpf/logic_power.json), 3.415 mW in all. The model (lpf/model.py) reads the corner 1.2 to 2.0 % below the transistors at the code that calibration finds. Over 1,000 draws of the searches' offsets at each corner, from the covariance of 16 mismatch samples of the replica and comparator, it puts no corner outside 570 to 630 kHz (doc/model_records.md, `make model-records`). The project's own rows (input common mode at both ends, cycle counts, search results, comparator residual, attenuator steps, follower) hold at every corner in the same run and are listed in the datasheet. The crossing corners are run by `make crossings` outside CI and recorded in doc/crossings.md.
 
 ## Layout
 
@@ -70,11 +70,11 @@ Every bench that holds lpf_integrator simulates this extraction. The input buffe
 
 ## Calibration
 
-After en rises, lpf_sar waits for the bias's ready output and then 352 clock cycles (22 us), so that no decision is made on an unsettled replica. For each bit from the MSB it sets the trial code on every attenuator, holds the replica in reset for 16 cycles (outputs shorted together and inputs shorted together, so each capacitor keeps its common-mode charge), then releases the reset and applies a 0.2 V differential step (0.11 vdd) through the replica's own input buffer. After 12 cycles the comparator decides whether the replica output has passed half of the step, taken from a divider on the replica's input followers. A pass means the time constant is too short, so the bit is cleared. The search runs twice, first with a positive step and then with a negative one. In the second search lpf_sar inverts the decision instead of swapping the comparator inputs, so the offsets of the replica and of the comparator both cancel in the mean of the two results. The mean is applied, cal_done rises about 52 us after en, and the replica and comparator are switched off.
+After en rises, lpf_sar waits for the bias's ready output and then 352 clock cycles (22 us), so that no decision is made on an unsettled replica. For each bit from the MSB it sets the trial code on every attenuator, holds the replica in reset for 16 cycles (outputs shorted together and inputs shorted together, so each capacitor keeps its common-mode charge), then releases the reset and applies a 0.2 V differential step (0.11 vdd, between 8.5/18 and 10.5/18 of vdd) through the replica's own input buffer. After 12 cycles the comparator decides whether the replica output has passed half of the step, taken from a divider on the replica's input followers. A pass means the time constant is too short, so the bit is cleared. The search runs twice, first with a positive step and then with a negative one. In the second search lpf_sar inverts the decision instead of swapping the comparator inputs, so the offsets of the replica and of the comparator both cancel in the mean of the two results. The mean is applied, cal_done rises about 52 us after en, and the replica and comparator are switched off.
 
 The clock passes a kit clock buffer and reaches lpf_sar through a bridge with one threshold, so it is never unknown, and the SAR's clock is gated once cal_done is high. The mean of the two searches is rounded half up. From ready to cal_done the search takes 762 clock cycles at every corner, which the rows main_cycles and calibration_cycles hold.
 
-The replica's resistors were first sized for omega0 tau = 4.08 from the element values. The whole path (replica, comparator and step timing) runs slow of those values, so the replica's input and feedback resistors are 0.953 of their element-value length (scripts/size_filter.py --replica-trim 0.953), fitted after the clock fix. Calibration then lands near code 58 at tt, where the plan centres it, so that neither search reaches 0 or 127 at any corner, mismatch sample or crossing.
+The replica's resistors were first sized for omega0 tau = 4.08 from the element values. The whole path (replica, comparator and step timing) runs slow of those values, so the replica's input and feedback resistors are 0.953 of their element-value length (scripts/size_filter.py --replica-trim 0.953), fitted after the clock fix. Calibration then lands near code 58 at tt, where the plan centres it, so that neither search reaches 0 or 127 at any corner, mismatch sample or crossing. The step levels were later lowered by half a step for a follower loop at a crossing, which moved typical to code 59. Until the search starts, the logic holds the code at mid-scale (64).
 
 The OTA reference in lpf_bias is scaled by code[6:2], five binary-weighted copies, so the OTA's transconductance follows alpha/R, which after calibration is C, and its bandwidth holds over corners.
 
@@ -112,7 +112,7 @@ Pass the tests (unit tests, the logic testbench, the layout and its extraction, 
 make test
 ```
 
-Both commands install the Python packages they import and build the logic and the layout from source first. `make test` took 18 minutes 52 seconds on 8 cores in the run above, within the 25 minutes aimed at.
+Both commands install the Python packages they import and build the logic and the layout from source first. `make test` took 19 minutes 46 seconds on 8 cores in the run above, within the 25 minutes aimed at.
 
 ## Planted faults
 
@@ -128,4 +128,4 @@ Each planted fault is a patch in tests/faults whose first lines say that it is a
 
 ## What is not done yet
 
-The items listed in signoff/pending are open: the start-up row at ff_hot (26.7 us against 20, above, after two attempts), the OTA row of the drawn integrator's own configuration (its bench needs the undrawn calibration path), the layout fault that stops the layout script, the shunt loop of the replica's low input follower at the crossing of slow transistors with low R and C (58.3 degrees against 60), the Python model of the filter (so model_fc has no bench), the OpenROAD flow of lpf_sar (slack_slow, slack_fast, route), the circuit fault that must move a figure of the model, the logic fault, the datasheet and the DC-offset cancellation loop, a later step of the specification. Only the integrator is drawn; the rest of the filter is simulated as schematic with estimated wire loads. The logic's power is an estimate from the kit's typical liberty until its flow reports power.
+The items listed in signoff/pending are open: the OTA row of the drawn integrator's own configuration (its bench calibrates through the undrawn bias, replica input buffer and comparator, so signoff holds it to their schematics; the figure is met), the layout fault that stops the layout script before DRC or LVS can see it, and the DC-offset cancellation loop, a later step of the specification. Only the integrator is drawn; the rest of the filter is simulated as schematic with estimated wire loads.

@@ -6,10 +6,10 @@ Each block's shortest bench ran once at each crossing corner of crossings/lpf_cr
 
 | Bench | Corner | Figures | Rows | Result |
 |---|---|---|---|---|
-| comparator | ss_1v62_cold | residual_mv=0.0989, residual_signed_mv=0.0989, residual_step_percent=0.053986, offset_mv=0.0991 | - | pass |
-| comparator | ff_1v62_hot | residual_mv=0.2454, residual_signed_mv=0.2454, residual_step_percent=0.13371, offset_mv=0.26 | - | pass |
-| comparator | ff_high_rc_hot | residual_mv=0.1317, residual_signed_mv=0.1317, residual_step_percent=0.071726, offset_mv=0.15 | - | pass |
-| comparator | ss_low_rc_cold | residual_mv=0.11355, residual_signed_mv=0.11355, residual_step_percent=0.062055, offset_mv=0.1137 | - | pass |
+| comparator | ss_1v62_cold | residual_mv=0.2419, residual_signed_mv=0.2419, residual_step_percent=0.13184, offset_mv=0.2456 | - | pass |
+| comparator | ff_1v62_hot | residual_mv=0.32215, residual_signed_mv=0.32215, residual_step_percent=0.17551, offset_mv=0.3551 | - | pass |
+| comparator | ff_high_rc_hot | residual_mv=0.15755, residual_signed_mv=0.15755, residual_step_percent=0.085794, offset_mv=0.1576 | - | pass |
+| comparator | ss_low_rc_cold | residual_mv=0.27455, residual_signed_mv=0.27455, residual_step_percent=0.14981, offset_mv=0.2746 | - | pass |
 | attenuator | ss_1v62_cold | alpha_af_code0=0.44791, alpha_af_code127=0.94148, follower_gain_spread_pct=0.071944, step_max_lsb=1.0642, step_min_lsb=0.9305 | attenuator_step_max met on the schematic; attenuator_step_min met on the schematic | pass |
 | attenuator | ff_1v62_hot | alpha_af_code0=0.44829, alpha_af_code127=0.94174, follower_gain_spread_pct=0.10301, step_max_lsb=1.0835, step_min_lsb=0.90493 | attenuator_step_max met on the schematic; attenuator_step_min met on the schematic | pass |
 | attenuator | ff_high_rc_hot | alpha_af_code0=0.44822, alpha_af_code127=0.9418, follower_gain_spread_pct=0.10031, step_max_lsb=1.0844, step_min_lsb=0.90653 | attenuator_step_max met on the schematic; attenuator_step_min met on the schematic | pass |
@@ -19,13 +19,13 @@ Each block's shortest bench ran once at each crossing corner of crossings/lpf_cr
 | follower | ff_high_rc_hot | gain=0.9945, rout_100k_ohm=14.715, rout_ohm=71.558, sink_margin_v=0.20539, shunt_min_ua=18.257, sink_ua=61.119, supply_ua=63.493 | follower_rout_100k met on the schematic; follower_rout_1meg met on the schematic; follower_supply met on the schematic, not judged: the row holds at its named corners only; follower_sink_margin met on the schematic; follower_shunt_min met on the schematic; follower_gain met on the schematic | pass |
 | follower | ss_low_rc_cold | gain=0.9938, rout_100k_ohm=7.9284, rout_ohm=29.651, sink_margin_v=0.10439, shunt_min_ua=6.4158, sink_ua=61.383, supply_ua=63.714 | follower_rout_100k met on the schematic; follower_rout_1meg met on the schematic; follower_supply met on the schematic, not judged: the row holds at its named corners only; follower_sink_margin met on the schematic; follower_shunt_min met on the schematic; follower_gain met on the schematic | pass |
 | ota | ss_1v62_cold | code=54, search_positive=54, search_negative=54, ready_to_done_cycles=762, gbw_code_mhz=33.072, gbw_top_mhz=33.072, gbw_mhz=33.072, unity_phase_deg=-100.61 | ota_gbw met on the schematic | pass |
-| ota | ff_1v62_hot | code=66, search_positive=66, search_negative=66, ready_to_done_cycles=762, gbw_code_mhz=38.255, gbw_top_mhz=38.249, gbw_mhz=38.249, unity_phase_deg=-101.22 | ota_gbw met on the schematic | pass |
-| ota | ff_high_rc_hot | code=116, search_positive=116, search_negative=115, ready_to_done_cycles=762, gbw_code_mhz=37.269, gbw_top_mhz=37.262, gbw_mhz=37.262, unity_phase_deg=-99.658 | ota_gbw met on the schematic | pass |
-| ota | ss_low_rc_cold | code=12, search_positive=12, search_negative=12, ready_to_done_cycles=762, gbw_code_mhz=32.316, gbw_top_mhz=32.314, gbw_mhz=32.314, unity_phase_deg=-101.46 | ota_gbw met on the schematic | pass |
+| ota | ff_1v62_hot | code=66, search_positive=66, search_negative=65, ready_to_done_cycles=762, gbw_code_mhz=38.255, gbw_top_mhz=38.249, gbw_mhz=38.249, unity_phase_deg=-101.22 | ota_gbw met on the schematic | pass |
+| ota | ff_high_rc_hot | code=117, search_positive=117, search_negative=116, ready_to_done_cycles=762, gbw_code_mhz=37.261, gbw_top_mhz=37.262, gbw_mhz=37.261, unity_phase_deg=-99.658 | ota_gbw met on the schematic | pass |
+| ota | ss_low_rc_cold | code=13, search_positive=13, search_negative=13, ready_to_done_cycles=762, gbw_code_mhz=32.31, gbw_top_mhz=32.314, gbw_mhz=32.31, unity_phase_deg=-101.46 | ota_gbw met on the schematic | pass |
 | tune | ss_1v62_cold | code=54, search_positive=54, search_negative=54, ready_to_done_cycles=762, fc_khz=611.12, gain_db=10.052, reject_2mhz_db=42.566, gain_input_cm_low_db=9.979, gain_input_cm_high_db=10.128 | fc met on the schematic; gain met on the schematic; reject_2mhz met on the schematic; gain_input_cm met on the schematic; gain_input_cm_high met on the schematic; calibration_cycles met on the schematic; search_positive met on the schematic; search_negative met on the schematic | pass |
-| tune | ff_1v62_hot | code=66, search_positive=66, search_negative=66, ready_to_done_cycles=762, fc_khz=608.7, gain_db=10.127, reject_2mhz_db=42.566, gain_input_cm_low_db=10.079, gain_input_cm_high_db=10.135 | fc met on the schematic; gain met on the schematic; reject_2mhz met on the schematic; gain_input_cm met on the schematic; gain_input_cm_high met on the schematic; calibration_cycles met on the schematic; search_positive met on the schematic; search_negative met on the schematic | pass |
-| tune | ff_high_rc_hot | code=116, search_positive=116, search_negative=115, ready_to_done_cycles=762, fc_khz=611.51, gain_db=10.129, reject_2mhz_db=42.432, gain_input_cm_low_db=10.088, gain_input_cm_high_db=10.134 | fc met on the schematic; gain met on the schematic; reject_2mhz met on the schematic; gain_input_cm met on the schematic; gain_input_cm_high met on the schematic; calibration_cycles met on the schematic; search_positive met on the schematic; search_negative met on the schematic | pass |
-| tune | ss_low_rc_cold | code=12, search_positive=12, search_negative=12, ready_to_done_cycles=762, fc_khz=601.97, gain_db=10.046, reject_2mhz_db=43.099, gain_input_cm_low_db=9.9804, gain_input_cm_high_db=10.119 | fc met on the schematic; gain met on the schematic; reject_2mhz met on the schematic; gain_input_cm met on the schematic; gain_input_cm_high met on the schematic; calibration_cycles met on the schematic; search_positive met on the schematic; search_negative met on the schematic | pass |
+| tune | ff_1v62_hot | code=66, search_positive=66, search_negative=65, ready_to_done_cycles=762, fc_khz=608.7, gain_db=10.127, reject_2mhz_db=42.566, gain_input_cm_low_db=10.079, gain_input_cm_high_db=10.135 | fc met on the schematic; gain met on the schematic; reject_2mhz met on the schematic; gain_input_cm met on the schematic; gain_input_cm_high met on the schematic; calibration_cycles met on the schematic; search_positive met on the schematic; search_negative met on the schematic | pass |
+| tune | ff_high_rc_hot | code=117, search_positive=117, search_negative=116, ready_to_done_cycles=762, fc_khz=615, gain_db=10.127, reject_2mhz_db=42.289, gain_input_cm_low_db=10.085, gain_input_cm_high_db=10.131 | fc met on the schematic; gain met on the schematic; reject_2mhz met on the schematic; gain_input_cm met on the schematic; gain_input_cm_high met on the schematic; calibration_cycles met on the schematic; search_positive met on the schematic; search_negative met on the schematic | pass |
+| tune | ss_low_rc_cold | code=13, search_positive=13, search_negative=13, ready_to_done_cycles=762, fc_khz=607.07, gain_db=10.042, reject_2mhz_db=42.846, gain_input_cm_low_db=9.974, gain_input_cm_high_db=10.117 | fc met on the schematic; gain met on the schematic; reject_2mhz met on the schematic; gain_input_cm met on the schematic; gain_input_cm_high met on the schematic; calibration_cycles met on the schematic; search_positive met on the schematic; search_negative met on the schematic | pass |
 
 Commands, one a run, from the project's root:
 

@@ -139,7 +139,7 @@ With the integrator's extraction in place of its schematic, the OTA reached 32.7
 The first `.ci/run` with the extraction (commit 1a0adc3) took 37 min 26 s on 8 cores against the 25 aimed at; its benches used 15160 core-seconds against 10959 in the schematic run of commit df0b171. The benches' 103 calibration runs dominated, and the runs at the input common mode's two ends repeated the calibration of the same corner and sample, which the input level never reaches. Those runs now measure both ends after one calibration, the long transients use KLU, the two configurations run at once, and the circuit fault is caught by the follower bench instead of the OTA bench. The next run took 19 min 46 s, and the run of commit 728691a 18 min 52 s.
 
 ## The replica's low input follower loop is short of margin at a crossing
-At ss, 1.62 V, -40 C with low R and C, the shunt loop of the replica's low input follower, at the step string's lowest level, has 58.3 degrees at code 15 against 60 (`signoff sim crossings/lpf_crossings.toml stability --corner ss_low_rc_cold --at temp=-40`, extracted integrator). Low R and C move the zero of the 7.2 kOhm compensation resistor and its capacitor up, which is the likely cause. No fix has been tried, and the case is listed in signoff/pending.
+At ss, 1.62 V, -40 C with low R and C, the shunt loop of the replica's low input follower, at the step string's lowest level, has 58.3 degrees at code 15 against 60 (`signoff sim crossings/lpf_crossings.toml stability --corner ss_low_rc_cold --at temp=-40`, extracted integrator). Low R and C move the zero of the 7.2 kOhm compensation resistor and its capacitor up, which is the likely cause. The follower's compensation sits inside the drawn integrator, so the replica's step levels were moved instead, which set the follower's operating point. Raising the three levels by half a step (1/36 of vdd) gave 50.8 degrees at the same crossing (the same command on a copy with that change), and lowering them by half a step gave 68.1 degrees at worst over every loop, with the replica's input loops at 71.0 to 76.9 (the same command on commit ad0a39f). The levels are now 8.5/18, 9.5/18 and 10.5/18 of vdd. Calibration then lands one code higher at tt and ss_cold, and the corner moves up by about 0.6 %.
 
 ## The layout fault's build extracted a layout that no longer matched
 The first planted layout fault rebuilt with `make layout`, which also extracts the cell. `signoff extract` refuses a layout that fails LVS, so the build failed and signoff counted the fault as no catch (CI run of commit 1a0adc3). The fault now rebuilds only the GDS (`make build/layout/lpf_integrator.gds`), and LVS catches it.
@@ -148,7 +148,7 @@ The first planted layout fault rebuilt with `make layout`, which also extracts t
 The first cut of lpf/model.py treated each OTA as a voltage amplifier of gain omega_t/s, taken from the ota bench's unity crossing. In an integrator that adds phase lag, while a single-stage OTA's feedback capacitor feeds its output directly, a right-half-plane zero that adds lead, and its finite transconductance against the large conductance at biquad A's virtual grounds acts as extra integrating capacitance. The model now takes the transconductance and the OTA's own output load from two unity crossings, the second with 4 pF added on each output, and puts the capacitor's feed-forward into the nodal equations.
 
 ## The comparator's decision left its bracket under mismatch
-The model bench bisects the time at which an input ramp crossing the reference flips the comparator, within a bracket about the strobe. With 40 ns either side, a mismatch sample of the record runs decided outside it and the run stopped. The bracket is 150 ns either side, and the decision instants of the 48 mismatch samples of `make model-records` lie between -52 and +38 ns.
+The model bench bisects the time at which an input ramp crossing the reference flips the comparator, within a bracket about the strobe. With 40 ns either side, a mismatch sample of the record runs decided outside it and the run stopped. The bracket is 150 ns either side, and the decision instants of the 48 mismatch samples of `make model-records` lie between -69 and +43 ns.
 
 ## At code 0 the fast corner's common mode sat above its window
 The start-up row missed at ff_hot with 26.7 us against 20 (CI run of commit 728691a). The waveform showed no glitch at a code step: from ready until the first trial code, 22 us later, the logic held the code at 0, where the OTA reference is only its base, and the common mode of biquad A's first integrator sat at 1.151 V, above the bench's 1.15 V bound. The first trial code brought it to 1.131 V. lpf_sar now holds the code at mid-scale (64) from reset until the search, which is also its first trial, and the same bench gave 2.53 us at ff_hot (`signoff sim signoff/lpf.toml startup --corner ff_hot`, extracted integrator). This was the third attempt on the row.

@@ -10,47 +10,47 @@ The offsets of both searches are drawn 1000 times at each corner, with the covar
 mismatch samples of the replica and comparator runs, and the filter's own passives add a spread of
 0.051 % from the kit's matching of its units. The mean of the two searches runs in every draw.
 
-Command: `signoff sim records/lpf_records.toml model_blocks --out build/records/mismatch --corner tt,ss_cold,ff_hot --samples 16 -j 5`
+Command: `signoff sim records/lpf_records.toml model_blocks --out build/records/mismatch --corner tt,ss_cold,ff_hot --samples 16 -j 6`
 
 | Corner | Nominal code | Codes drawn | Sigma positive (ns) | Sigma negative (ns) | Mean (kHz) | Worst low | Worst high | -3 sigma | +3 sigma | Outside 570 to 630 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 58 | 57 to 63 | 33.5 | 33.1 | 599.1 | 592.8 | 615.0 | 591.1 | 607.2 | 0 of 1000 |
-| ss_cold | 100 | 98 to 105 | 33.6 | 34.3 | 606.0 | 597.3 | 617.8 | 597.0 | 615.1 | 0 of 1000 |
-| ff_hot | 21 | 19 to 26 | 36.4 | 34.0 | 595.6 | 586.4 | 618.6 | 583.2 | 607.9 | 0 of 1000 |
+| tt | 58 | 57 to 63 | 33.5 | 33.0 | 600.1 | 592.8 | 615.0 | 592.1 | 608.2 | 0 of 1000 |
+| ss_cold | 101 | 98 to 105 | 33.6 | 33.9 | 607.6 | 597.3 | 617.8 | 598.3 | 616.8 | 0 of 1000 |
+| ff_hot | 21 | 19 to 25 | 35.5 | 35.3 | 596.6 | 586.4 | 614.1 | 583.7 | 609.5 | 0 of 1000 |
 
 ## Calibrated corner over supply and temperature
 
-Command: `signoff sim records/lpf_records.toml model_blocks --out build/records/range --corner tt,ss_cold,ff_hot --samples 0 -j 5 --at vdd=1.62,1.8,1.98 --at temp=-40,27,85`
+Command: `signoff sim records/lpf_records.toml model_blocks --out build/records/range --corner tt,ss_cold,ff_hot --samples 0 -j 6 --at vdd=1.62,1.8,1.98 --at temp=-40,27,85`
 
 | Corner | Supply (V) | Temperature (C) | Positive search | Negative search | Code | Corner (kHz) | Gain (dB) |
 |---|---|---|---|---|---|---|---|
-| ff_hot | 1.62 | -40.0 | 13 | 13 | 13 | 592.8 | 10.13 |
+| ff_hot | 1.62 | -40.0 | 14 | 14 | 14 | 597.7 | 10.14 |
 | ff_hot | 1.8 | -40.0 | 13 | 13 | 13 | 593.6 | 10.14 |
 | ff_hot | 1.98 | -40.0 | 12 | 12 | 12 | 589.4 | 10.14 |
 | ff_hot | 1.62 | 27.0 | 17 | 17 | 17 | 595.8 | 10.13 |
-| ff_hot | 1.8 | 27.0 | 16 | 16 | 16 | 591.9 | 10.14 |
-| ff_hot | 1.98 | 27.0 | 16 | 16 | 16 | 592.3 | 10.14 |
+| ff_hot | 1.8 | 27.0 | 17 | 17 | 17 | 596.4 | 10.14 |
+| ff_hot | 1.98 | 27.0 | 17 | 17 | 17 | 596.7 | 10.14 |
 | ff_hot | 1.62 | 85.0 | 21 | 21 | 21 | 595.0 | 10.13 |
 | ff_hot | 1.8 | 85.0 | 21 | 21 | 21 | 595.6 | 10.13 |
 | ff_hot | 1.98 | 85.0 | 20 | 21 | 21 | 596.0 | 10.14 |
-| ss_cold | 1.62 | -40.0 | 100 | 100 | 100 | 603.2 | 10.14 |
-| ss_cold | 1.8 | -40.0 | 98 | 98 | 98 | 598.1 | 10.15 |
+| ss_cold | 1.62 | -40.0 | 101 | 101 | 101 | 606.0 | 10.14 |
+| ss_cold | 1.8 | -40.0 | 99 | 99 | 99 | 600.9 | 10.15 |
 | ss_cold | 1.98 | -40.0 | 98 | 98 | 98 | 598.3 | 10.15 |
-| ss_cold | 1.62 | 27.0 | 105 | 105 | 105 | 600.3 | 10.14 |
-| ss_cold | 1.8 | 27.0 | 104 | 104 | 104 | 598.1 | 10.15 |
+| ss_cold | 1.62 | 27.0 | 106 | 106 | 106 | 603.1 | 10.14 |
+| ss_cold | 1.8 | 27.0 | 105 | 105 | 105 | 600.7 | 10.15 |
 | ss_cold | 1.98 | 27.0 | 104 | 104 | 104 | 598.2 | 10.15 |
-| ss_cold | 1.62 | 85.0 | 112 | 112 | 112 | 600.0 | 10.14 |
-| ss_cold | 1.8 | 85.0 | 111 | 111 | 111 | 597.6 | 10.15 |
+| ss_cold | 1.62 | 85.0 | 113 | 113 | 113 | 602.6 | 10.14 |
+| ss_cold | 1.8 | 85.0 | 112 | 112 | 112 | 600.4 | 10.15 |
 | ss_cold | 1.98 | 85.0 | 111 | 111 | 111 | 597.8 | 10.15 |
-| tt | 1.62 | -40.0 | 54 | 54 | 54 | 599.1 | 10.14 |
-| tt | 1.8 | -40.0 | 53 | 53 | 53 | 595.9 | 10.14 |
+| tt | 1.62 | -40.0 | 55 | 55 | 55 | 602.7 | 10.14 |
+| tt | 1.8 | -40.0 | 54 | 54 | 54 | 599.6 | 10.14 |
 | tt | 1.98 | -40.0 | 53 | 53 | 53 | 596.2 | 10.15 |
 | tt | 1.62 | 27.0 | 59 | 59 | 59 | 600.3 | 10.14 |
 | tt | 1.8 | 27.0 | 58 | 58 | 58 | 597.2 | 10.15 |
 | tt | 1.98 | 27.0 | 58 | 58 | 58 | 597.4 | 10.15 |
 | tt | 1.62 | 85.0 | 64 | 64 | 64 | 598.4 | 10.14 |
 | tt | 1.8 | 85.0 | 64 | 64 | 64 | 598.9 | 10.15 |
-| tt | 1.98 | 85.0 | 63 | 63 | 63 | 595.6 | 10.15 |
+| tt | 1.98 | 85.0 | 64 | 64 | 64 | 599.2 | 10.15 |
 
 ## Failures
 
