@@ -103,7 +103,7 @@ shows the fix was not enough stays open and is listed in signoff/pending.
      - lpf_sar waits for ready and then 352 cycles; the startup bench toggles en at full
        supply.
      - ``startup`` (dead start and en toggle): 3.3 us at tt, 5.4 at ss_cold and 2.5 at
-       ff_hot, with the code held at mid-scale until the search (``signoff run``). ``main`` at every corner: 603.9 kHz at tt (code 59), 616.9 kHz at ss_cold (code 101), 594.9 kHz at ff_hot (code 20), 762 cycles from ready to cal_done
+       ff_hot, with the code held at mid-scale until the search (``signoff run``). ``main`` at every corner: 603.9 kHz at tt (code 58), 616.9 kHz at ss_cold (code 101), 594.9 kHz at ff_hot (code 20), 762 cycles from ready to cal_done
        (``signoff run``).
    * - 10
      - A plain folded cascode at the current that the loop needs comes to 3.6 mW.

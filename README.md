@@ -18,7 +18,7 @@ The datasheet, doc/datasheet.md, is the user guide: ports, operating conditions,
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Corner of the whole filter after start-up (main) | 570 to 630 kHz | 603.9 (code 59) | 616.9 (code 101) | 594.9 (code 20) | extracted integrator |
+| Corner of the whole filter after start-up (main) | 570 to 630 kHz | 603.9 (code 58) | 616.9 (code 101) | 594.9 (code 20) | extracted integrator |
 | Corner after calibration (fc) | 570 to 630 kHz | 609.2 (code 59) | 615.9 (code 101) | 603.3 (code 21) | extracted integrator |
 | Corner, worst of 10 mismatch samples | 570 to 630 kHz | 597.2 to 610.8 | | | extracted integrator |
 | Passband gain | 9 to 11 dB | 10.14 | 10.05 | 10.13 | extracted integrator |
@@ -74,7 +74,7 @@ After en rises, lpf_sar waits for the bias's ready output and then 352 clock cyc
 
 The clock passes a kit clock buffer and reaches lpf_sar through a bridge with one threshold, so it is never unknown, and the SAR's clock is gated once cal_done is high. The mean of the two searches is rounded half up. From ready to cal_done the search takes 762 clock cycles at every corner, which the rows main_cycles and calibration_cycles hold.
 
-The replica's resistors were first sized for omega0 tau = 4.08 from the element values. The whole path (replica, comparator and step timing) runs slow of those values, so the replica's input and feedback resistors are 0.953 of their element-value length (scripts/size_filter.py --replica-trim 0.953), fitted after the clock fix. Calibration then lands near code 58 at tt, where the plan centres it, so that neither search reaches 0 or 127 at any corner, mismatch sample or crossing. The step levels were later lowered by half a step for a follower loop at a crossing, which moved typical to code 59. Until the search starts, the logic holds the code at mid-scale (64).
+The replica's resistors were first sized for omega0 tau = 4.08 from the element values. The whole path (replica, comparator and step timing) runs slow of those values, so the replica's input and feedback resistors are 0.953 of their element-value length (scripts/size_filter.py --replica-trim 0.953), fitted after the clock fix. Calibration then lands near code 58 at tt, where the plan centres it, so that neither search reaches 0 or 127 at any corner, mismatch sample or crossing. The step levels were later lowered by half a step for a follower loop at a crossing, which moved typical to code 59 in the tune bench (58 in main). Until the search starts, the logic holds the code at mid-scale (64).
 
 The OTA reference in lpf_bias is scaled by code[6:2], five binary-weighted copies, so the OTA's transconductance follows alpha/R, which after calibration is C, and its bandwidth holds over corners.
 
