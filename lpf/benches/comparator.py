@@ -17,11 +17,23 @@ BISECTIONS = 12
 RESULT = re.compile(r"^result (\S+) (\S+)", re.MULTILINE)
 
 
+# the replica's source impedances at the comparator's inputs and references
+REPLICA_SOURCES = [
+    "Rinp inp_source inp 100",
+    "Rinn inn_source inn 100",
+    "Rrefp refp_source refp 14.3k",
+    "Rrefn refn_source refn 14.3k",
+    "Crefp refp 0 10f",
+    "Crefn refn 0 10f",
+]
+
+
 def progress(text):
     print(text, file=sys.stderr, flush=True)
 
 
 def results(text):
+    """Named numbers that a deck echoed as 'result NAME VALUE'"""
     found = {}
     for name, value in RESULT.findall(text):
         try:
@@ -144,12 +156,7 @@ def comparator_deck(settings, levels):
         "Binn inn_source 0 v=v(cmin)-0.5*v(diff)",
         "Brefp refp_source 0 v=v(cmref)+0.5*v(ref)",
         "Brefn refn_source 0 v=v(cmref)-0.5*v(ref)",
-        "Rinp inp_source inp 100",
-        "Rinn inn_source inn 100",
-        "Rrefp refp_source refp 14.3k",
-        "Rrefn refn_source refn 14.3k",
-        "Crefp refp 0 10f",
-        "Crefn refn 0 10f",
+    ] + REPLICA_SOURCES + [
         "Vstrobe strobe 0 PULSE(0 {vdd} 5n 0.3n 0.3n 62.5n 1)",
         "Xdut vdd 0 vdd strobe inp inn refp refn out vbn vbp lpf_comparator",
         ".control",

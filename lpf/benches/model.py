@@ -3,7 +3,6 @@ import argparse
 import json
 import math
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -11,6 +10,7 @@ import numpy as np
 from lpf import measure, model
 from lpf.benches.calibrated import input_common_mode, response
 from lpf.benches.common import calibrate
+from lpf.benches.comparator import REPLICA_SOURCES, progress, results
 from lpf.benches.ota import deck as ota_deck
 from lpf.spice import SimulationError, environment, figure, read_table, run
 
@@ -25,24 +25,9 @@ STROBE = 160e-9
 BRACKET = 150e-9
 BISECTIONS = 14
 SETTLED = 50e-9
-RESULT = re.compile(r"^result (\S+) (\S+)", re.MULTILINE)
 UNIT_LENGTHS = (34.28, 10.0)
 UNIT_SIDE = 19.85
 PROBE_FARAD = 4e-12
-
-
-def progress(text):
-    print(text, file=sys.stderr, flush=True)
-
-
-def results(text):
-    found = {}
-    for name, value in RESULT.findall(text):
-        try:
-            found[name] = float(value)
-        except ValueError as error:
-            raise SimulationError("result %s is not a number: %s" % (name, value)) from error
-    return found
 
 
 def needed(found, names, what):
@@ -251,12 +236,7 @@ def comparator_deck(settings, levels):
             levels["common"], abs(levels["reference"]), abs(levels["slope"])),
         "Brefp refp_source 0 v=%.6g+0.5*v(sense)*%.6g" % (levels["common_reference"], abs(levels["reference"])),
         "Brefn refn_source 0 v=%.6g-0.5*v(sense)*%.6g" % (levels["common_reference"], abs(levels["reference"])),
-        "Rinp inp_source inp 100",
-        "Rinn inn_source inn 100",
-        "Rrefp refp_source refp 14.3k",
-        "Rrefn refn_source refn 14.3k",
-        "Crefp refp 0 10f",
-        "Crefn refn 0 10f",
+    ] + REPLICA_SOURCES + [
         "Vstrobe strobe 0 PULSE(0 {vdd} %g 0.3n 0.3n 62.5n 1)" % STROBE,
         "Xdut vdd 0 vdd strobe inp inn refp refn out vbn vbp lpf_comparator",
         ".control",

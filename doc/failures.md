@@ -139,7 +139,7 @@ With the integrator's extraction in place of its schematic, the OTA reached 32.7
 The first `.ci/run` with the extraction (commit 1a0adc3) took 37 min 26 s on 8 cores against the 25 aimed at; its benches used 15160 core-seconds against 10959 in the schematic run of commit df0b171. The benches' 103 calibration runs dominated, and the runs at the input common mode's two ends repeated the calibration of the same corner and sample, which the input level never reaches. Those runs now measure both ends after one calibration, the long transients use KLU, the two configurations run at once, and the circuit fault is caught by the follower bench instead of the OTA bench. The next run took 19 min 46 s, and the run of commit 728691a 18 min 52 s.
 
 ## The replica's low input follower loop is short of margin at a crossing
-At ss, 1.62 V, -40 C with low R and C, the shunt loop of the replica's low input follower, at the step string's lowest level, has 58.3 degrees at code 15 against 60 (`signoff sim crossings/lpf_crossings.toml stability --corner ss_low_rc_cold --at temp=-40`, extracted integrator). Low R and C move the zero of the 7.2 kOhm compensation resistor and its capacitor up, which is the likely cause. The follower's compensation sits inside the drawn integrator, so the replica's step levels were moved instead, which set the follower's operating point. Raising the three levels by half a step (1/36 of vdd) gave 50.8 degrees at the same crossing (the same command on a copy with that change), and lowering them by half a step gave 68.1 degrees at worst over every loop, with the replica's input loops at 71.0 to 76.9 (the same command on commit ad0a39f). The levels are now 8.5/18, 9.5/18 and 10.5/18 of vdd. Calibration then lands one code higher at tt and ss_cold, and the corner moves up by about 0.6 %.
+At ss, 1.62 V, -40 C with low R and C, the shunt loop of the replica's low input follower, at the step string's lowest level, has 58.3 degrees at code 15 against 60 (`signoff sim crossings/lpf_crossings.toml stability --corner ss_low_rc_cold --at temp=-40`, extracted integrator). Low R and C move the zero of the 7.2 kOhm compensation resistor and its capacitor up, which is the likely cause. The follower's compensation sits inside the drawn integrator, so the replica's step levels were moved instead, which set the follower's operating point. A trial on a copy that raised the three levels by half a step (1/36 of vdd) lowered the margin further, and it was not kept. Lowering them by half a step gave 68.1 degrees at worst over every loop, with the replica's input loops at 71.0 to 76.9 (the same command on commit ad0a39f). The levels are now 8.5/18, 9.5/18 and 10.5/18 of vdd. Calibration then lands one code higher at tt and ss_cold, and the corner moves up by about 0.6 %.
 
 ## The layout fault's build extracted a layout that no longer matched
 The first planted layout fault rebuilt with `make layout`, which also extracts the cell. `signoff extract` refuses a layout that fails LVS, so the build failed and signoff counted the fault as no catch (CI run of commit 1a0adc3). The fault now rebuilds only the GDS (`make build/layout/lpf_integrator.gds`), and LVS catches it.
@@ -155,3 +155,6 @@ The start-up row missed at ff_hot with 26.7 us against 20 (CI run of commit 7286
 
 ## The stock clock tree kept toggling after cal_done
 With a tree built on clk, the flow's clock tree synthesis placed one sink on each side of the clock gate and balanced the latch against the gated registers with a chain of delay buffers on the ungated side, which kept toggling after cal_done and dominated the logic's power. The tree is now built on the gated net only (CTS_ARGS with -clk_nets), and the hook in flow/post_cts.tcl inserts one kit clock buffer on clk, which also gives OpenSTA a net that it counts switching power on.
+
+## A met row left on the pending list failed CI
+Holding the code at mid-scale met the start-up row, but its pending row stayed in signoff/pending, and `signoff run` fails a pending row under which nothing fails (CI run of commit 477f98a, the only failing item). The row was removed, and the next run passed (commit ad0a39f).
