@@ -112,7 +112,7 @@ Pass the tests (unit tests, the logic testbench, the layout and its extraction, 
 make test
 ```
 
-Both commands install the Python packages they import and build the logic and the layout from source first. `make test` took 19 minutes 46 seconds on 8 cores in the run above, within the 25 minutes aimed at.
+Both commands install the Python packages they import and build the logic and the layout from source first. `make test` took 19 minutes 46 seconds on 8 cores in the run above. The last whole run, of commit 363d8db on a clean clone with an empty HOME, took 23 minutes 21 seconds and 177 minutes of CPU time on 8 cores with the same figures, within the 25 minutes aimed at; no run on 2 cores was made.
 
 ## Planted faults
 
